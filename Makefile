@@ -1,0 +1,57 @@
+PYTHON ?= python3
+VIEW := design/clock_receiver.json
+
+# cells with a netlist, and those drawn so far
+LEAVES := inverter precharge dac_unit dac_dummy reset_stack bias charge_pump vauto_cap
+DRAWN := inverter precharge dac_unit dac_dummy reset_stack
+
+NETLISTER := potlock/netlist.py potlock/design.py
+TILER := $(wildcard potlock/layout/*.py) potlock/design.py
+
+SPICE := $(LEAVES:%=build/spice/%.spice) build/spice/clock_receiver.spice
+GDS := $(DRAWN:%=build/gds/%.gds) build/gds/clock_receiver.gds
+
+.PHONY: all build spice gds signoff test setup clean
+
+all: build signoff
+
+# the Python packages that the tool imports
+setup: build/setup.stamp
+
+build/setup.stamp: pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+# setup comes first; gds alone does not ask for it, so a fault's rebuild never reinstalls
+build: setup
+	$(MAKE) spice gds
+
+spice: $(SPICE)
+
+gds: $(GDS)
+
+build/spice/%.spice: $(VIEW) $(NETLISTER)
+	$(PYTHON) -m potlock.netlist $@ $*
+
+build/spice/top.spice: $(VIEW) $(NETLISTER)
+	$(PYTHON) -m potlock.netlist $@ clock_receiver
+
+build/spice/clock_receiver.spice: build/spice/top.spice $(LEAVES:%=build/spice/%.spice)
+	cat $^ > $@
+
+build/gds/%.gds: $(VIEW) $(TILER)
+	@mkdir -p $(@D)
+	$(PYTHON) -m potlock.layout $* $@
+
+build/gds/clock_receiver.gds: $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON) -m potlock.layout.merge $@ $^
+
+signoff: build
+	signoff run signoff/clock_receiver.toml
+
+test: build
+	$(PYTHON) -m unittest discover -s tests -t .
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Potlock: sizing and compiling an injection-locked integrating clock receiver on IHP SG13G2."""

@@ -1,0 +1,124 @@
+"""Reading the sizing view."""
+
+import json
+import math
+from pathlib import Path
+
+VIEW = Path(__file__).resolve().parent.parent / "design" / "clock_receiver.json"
+
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+# devices of each cell, with the model each must be
+DEVICES = {
+    "inverter": {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"},
+    "precharge": {"switch": "sg13_lv_pmos", "source": "sg13_lv_pmos"},
+    "dac_unit": {"switch": "sg13_lv_nmos", "source": "sg13_lv_nmos"},
+    "reset_stack": {"reset": "sg13_lv_nmos"},
+    "bias": {"load": "sg13_lv_pmos", "ndiode": "sg13_lv_nmos", "nmirror": "sg13_lv_nmos", "pdiode": "sg13_lv_pmos"},
+    "charge_pump": {"psource": "sg13_lv_pmos", "pswitch": "sg13_lv_pmos", "nswitch": "sg13_lv_nmos",
+                    "nsource": "sg13_lv_nmos"},
+    "vauto_cap": {"cap": "sg13_lv_nmos"},
+}
+
+# smallest drawn width and length, um
+MIN_WIDTH = 0.15
+MIN_LENGTH = 0.13
+DAC_BRANCHES = 6
+
+# the kit's drawing grid
+GRID_NM = 5
+
+
+class DesignError(ValueError):
+    pass
+
+
+class Device:
+    def __init__(self, model, w, l):
+        self.model, self.w, self.l = model, w, l
+
+    @property
+    def kind(self):
+        return MODELS[self.model]
+
+    @property
+    def w_nm(self):
+        return round(self.w * 1000)
+
+    @property
+    def l_nm(self):
+        return round(self.l * 1000)
+
+
+def _number(value, where, least):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{where} is {value!r}, not a number")
+    if value < least:
+        raise DesignError(f"{where} is {value}, below the least allowed {least}")
+    return float(value)
+
+
+def _device(entry, model, where):
+    if not isinstance(entry, dict):
+        raise DesignError(f"{where} is not a device entry")
+    unknown = set(entry) - {"model", "w", "l"}
+    if unknown:
+        raise DesignError(f"{where} has unknown keys {sorted(unknown)}")
+    if entry.get("model") != model:
+        raise DesignError(f"{where}.model is {entry.get('model')!r}, expected {model}")
+    w = _number(entry.get("w"), f"{where}.w", MIN_WIDTH)
+    l = _number(entry.get("l"), f"{where}.l", MIN_LENGTH)
+    for value, name in ((w, "w"), (l, "l")):
+        nm = value * 1000
+        if abs(nm - round(nm)) > 1e-6 or round(nm) % GRID_NM:
+            raise DesignError(f"{where}.{name} = {value} is off the {GRID_NM} nm drawing grid")
+    return Device(model, w, l)
+
+
+class Design:
+    def __init__(self, data, source="sizing view"):
+        if not isinstance(data, dict) or not isinstance(data.get("cells"), dict):
+            raise DesignError(f"{source}: no 'cells' table")
+        if data.get("kit") != "ihp-sg13g2":
+            raise DesignError(f"{source}: kit is {data.get('kit')!r}, expected ihp-sg13g2")
+        self.vdd = _number(data.get("vdd"), f"{source}: vdd", 0.1)
+        cells = data["cells"]
+        missing = set(DEVICES) - set(cells)
+        if missing:
+            raise DesignError(f"{source}: cells {sorted(missing)} are missing")
+        self.devices = {}
+        for cell, wanted in DEVICES.items():
+            entry = cells[cell]
+            if not isinstance(entry, dict):
+                raise DesignError(f"{source}: {cell} is not a table")
+            for name, model in wanted.items():
+                if name not in entry:
+                    raise DesignError(f"{source}: {cell}.{name} is missing")
+                self.devices[cell, name] = _device(entry[name], model, f"{source}: {cell}.{name}")
+
+        stack = cells["reset_stack"]
+        weights = stack.get("weights")
+        if not isinstance(weights, list) or len(weights) != DAC_BRANCHES:
+            raise DesignError(f"{source}: reset_stack.weights must list {DAC_BRANCHES} branch weights")
+        for index, weight in enumerate(weights):
+            if isinstance(weight, bool) or not isinstance(weight, int) or weight < 1:
+                raise DesignError(f"{source}: reset_stack.weights[{index}] is {weight!r}, not a positive whole number")
+        self.weights = list(weights)
+        per_row = stack.get("units_per_row")
+        if isinstance(per_row, bool) or not isinstance(per_row, int) or per_row < 1:
+            raise DesignError(f"{source}: reset_stack.units_per_row is {per_row!r}, not a positive whole number")
+        self.units_per_row = per_row
+
+    def device(self, cell, name):
+        return self.devices[cell, name]
+
+
+def load(path=VIEW):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise DesignError(f"cannot read sizing view {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise DesignError(f"sizing view {path} is not JSON: {error}") from None
+    return Design(data, str(path))
