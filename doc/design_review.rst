@@ -4,8 +4,8 @@ Design review
 This is the project's table of the faults found in "Design review of the
 plan", restated in our own words. The plan, "Potlock architecture", was
 examined once before any design work by reviewers who were given only the
-requirements and the plan. They worked concrete cases by hand calculation and
-by short schematic runs of stand-in receivers at the plan's scale (27 degC,
+requirements and the plan. They worked concrete cases with hand calculations
+and short schematic runs of stand-in receivers at the plan's scale (27 degC,
 one thread, 5 fC pulses unless stated). Thirteen faults were found. Three of
 them had one cause, the pump sources, and are merged into R3, which leaves
 eleven.
@@ -199,7 +199,7 @@ Findings
 Budgets that close
 ------------------
 
-The review also worked four budgets again by hand, and all four close with
+The review also recomputed four budgets, and all four close with
 room. INV1's crowbar current is 22 uA per um of NMOS width at tt and 50 uA
 per um at ff and 1.26 V, against the 1 mA supply limit. The 200 fF of gate
 capacitance takes about 16 um2 of the 2500 um2 area limit. For the delay
