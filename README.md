@@ -54,5 +54,5 @@ Only klayout is installed today (`pip install -e .`, which `make` runs once). Th
 | design/ | committed sizing views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; cases/ for inputs we write, faults/ for planted patches |
-| doc/ | design review table |
+| doc/ | design review table and measured run time |
 | build/ | everything make builds; never committed |
