@@ -27,6 +27,7 @@ clone of commit 994f5a6, pinned to two cores.
      -
 
 Inside that sign-off run, DRC of the five drawn cells took 20 s, LVS 5 s,
-extraction 5 s and the two layout faults 33 s. The same job on all eight
-cores of this machine took 55 s in all. The benches' share of the plan's
+extraction 5 s and the two layout faults 33 s. The same job unpinned, on
+all eight cores of this machine and a clean clone of commit 6f8076e, whose
+code equals 994f5a6, took 55 s in all. The benches' share of the plan's
 estimate, 62 to 71 CPU minutes, is still to be measured.
