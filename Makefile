@@ -52,6 +52,17 @@ signoff: build
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -t .
+	$(MAKE) accuracy pump-check
+
+# the equation model against ngspice runs of the schematic
+.PHONY: accuracy
+accuracy: setup
+	$(PYTHON) -m potlock.accuracy --view $(VIEW) --folder build/accuracy
+
+# the charge pump's ratio, ramp and duty against ngspice at every corner
+.PHONY: pump-check
+pump-check: build/spice/bias.spice build/spice/charge_pump.spice build/spice/vauto_cap.spice build/spice/precharge.spice
+	$(PYTHON) -m potlock.pumpcheck --view $(VIEW) --folder build/pumpcheck
 
 clean:
 	rm -rf build

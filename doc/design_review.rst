@@ -2,7 +2,9 @@ Design review
 =============
 
 This is the project's table of the faults found in "Design review of the
-plan", restated in our own words. The plan, "Potlock architecture", was
+plan", restated in our own words, together with the faults found later in the
+plan's second review and in the review of our change to the third stage's
+tuning. The plan, "Potlock architecture", was
 examined once before any design work by reviewers who were given only the
 requirements and the plan. They worked concrete cases with hand calculations
 and short schematic runs of stand-in receivers at the plan's scale (27 degC,
@@ -40,10 +42,12 @@ Findings
        arrives, and at ss and 1.14 V ``reset`` falls at least 100 ps before
        the next pulse. ``vauto`` tunes the precharge as well (Potlock
        architecture, "Lock margins").
-     - Not built yet. The runs at both extreme corners come with the lock
-       bench on the schematic and with the full sign-off run on the extracted
-       netlist. The comparison of the predicted margins with one run at each
-       extreme corner comes with the equation model and sizing.
+     - Partly. The sizing holds both margins at 10 fC
+       (``potlock.sizing.check_corner``, tested just past each limit). The
+       tool-accuracy test (``python -m potlock.accuracy``) compares the
+       predicted margins with one schematic lock run at each extreme corner
+       and at tt, within 20 %. The lock bench at both extreme corners, on the
+       schematic and on the extracted netlist, is not built yet.
    * - R2. At the slow corner the pulse lands inside the reset phase, and the
        duty loop accepts skip and divide-by-two states.
      - In a stand-in at ss and 1.14 V, ``reset`` fell 9 ps to 20 ps after
@@ -71,13 +75,17 @@ Findings
        with every capacitance on ``vauto`` counted. The lock bench holds
        ``in_peak_v`` to 1.5 V. The pump switches are driven by ``out_b``,
        because a pump switched by ``out`` reverses the loop's sense.
-     - The ``out_b`` part only. ``tests/test_netlist.py`` checks that
-       ``out_b`` gates both pump switches and is the output of the third
-       inverter in the top cell. Not built yet for the rest. The pump DC
-       bench (ratio within 10 % over ``vauto`` from 0.3 V to 0.9 V at every
-       corner) and the ramp-time deck (tool within 20 %) come with the
-       equation model and sizing. ``lock_time_ns`` below 75 ns at ss and
-       1.14 V and ``in_peak_v`` come with the lock bench.
+     - Partly, and two parts fail. ``tests/test_netlist.py`` checks that
+       ``out_b`` gates both pump switches. The pump's DC bench and ramp deck
+       are ``python -m potlock.pumpcheck``. The ramp deck agrees with the
+       model within 20 % at every corner. The pump ratio misses 10 % at every
+       corner near ``vauto`` = 0.9 V, through the NMOS source's output
+       conductance, and these misses are listed in
+       ``design/accepted_misses.toml`` and ``signoff/pending``. The stuck
+       start is gone, because the DAC now draws its mirrored current from the
+       first cycle (see T2), but the peak of ``in`` at cold start is still
+       above 1.5 V and stays open. ``lock_time_ns`` comes with the lock
+       bench.
    * - R4. The jitter figure and the phase spread count the auto-lock's
        settling drift as jitter.
      - A stand-in at ss and 1.14 V with no noise source at all read 8.3 ps
@@ -100,8 +108,9 @@ Findings
        disconnected and ``vauto`` held at the locked value that the sizing
        predicts for that corner and code. The sizing view records that value
        beside the predicted code.
-     - Not built yet. Comes with the equation model and sizing, as part of
-       the tool-accuracy test, which reads ``vauto`` from the view.
+     - Done. The sizing view records the predicted locked ``vauto`` beside
+       each corner's code, and the tool-accuracy test holds ``vauto`` at that
+       value by a source on the flattened node for its dark runs.
    * - R6. A sign flip in the slope equation could not fail the tool-accuracy
        test.
      - On a dark crossing P is 0, so the flipped equation gives the same
@@ -114,10 +123,12 @@ Findings
        The accepted misses are a committed list, and any other miss fails.
        The model is judged against the committed sizing view, so a patched
        copy is never re-sized.
-     - Not built yet. Comes with the equation model and sizing, as the
-       tool-accuracy test with its committed list of accepted misses and the
-       planted slope-sign fault. Its unit tests will check that an unlisted
-       21 % miss fails and a listed one passes.
+     - Done. The tool-accuracy test compares the slope signed at a dark and
+       at a lit crossing against the committed view, with its accepted misses
+       in ``design/accepted_misses.toml``. ``tests/test_model.py`` checks that
+       an unlisted 21 % miss fails, a listed one passes and a stale entry
+       fails. The planted fault ``tests/faults/slope_sign_flip.patch`` is a
+       ``[[fault]]`` of the sign-off run, whose command is the test.
    * - R7. The quarter-width precharge fault may not be caught, and planting
        it in the sizing could never reach the layout.
      - In an idealised model of the duty loop both lock conditions ease as
@@ -155,15 +166,16 @@ Findings
        at ss and 1.14 V, and at ff and 1.26 V the dark ring ran at 2.58 GHz at
        any code.
      - High
-     - ``vauto`` drives the precharge source as well as the DAC, as in the
-       thesis (figures 4-13 and 4-15), so the code sets the ratio of the two
-       branches at the balance point. The model carries the balance
-       In T_high = Ip T_low + Q and both margins, and predicts the code and
-       ``vauto`` for each corner.
-     - Not built yet. The runs at both extreme corners at the predicted code
-       come with the lock bench and the charge bench. The comparison with the
-       predicted margins, within 20 %, comes with the equation model and
-       sizing.
+     - The plan let ``vauto`` drive the precharge source as well as the DAC.
+       We went further and took ``vauto`` off the DAC: its units now mirror
+       the reference on ``nbias``, so the code sets the reset branch's current
+       directly and the loop acts on the precharge alone ("Tuning of the third
+       stage"). The model carries the balance and both margins and predicts
+       the code and ``vauto`` for each corner.
+     - Partly. The committed view places the five corners at codes 9 to 49,
+       and the period-model sweep shows the code moving the dark ring at
+       every corner. The margins are compared with schematic lock runs by the
+       tool-accuracy test. The lock and charge benches are not built yet.
    * - R10. The sign-off run did not fit the plan's 40 minutes on 2 cores.
      - The review's estimate for the run as first planned came to 98 to 123
        CPU minutes, or 49 to 62 minutes on 2 cores before DRC, LVS and
@@ -192,9 +204,204 @@ Findings
      - Medium
      - The mirrored pumps of R3 set the duty by geometry, and the model uses
        the duty target that the pump ratio really gives.
-     - Not built yet. ``duty_percent`` at every corner comes with the lock
-       bench. The unit test of the predicted duty against a DC run of the two
-       pump sources comes with the equation model and sizing.
+     - Partly. ``python -m potlock.pumpcheck`` compares the predicted duty
+       with a DC run of the two pump sources at every corner, within 2
+       points. ``duty_percent`` at every corner comes with the lock bench.
+
+Second review
+-------------
+
+A second reading of the plan found fourteen more faults, S1 to S14. The
+plan carries each fix. The first three are also the three cases of the issue
+"Cases from a second review of the plan": one code per corner (S1), a
+fallback that counted edges the block cannot see (S2), and margins that
+cannot be held at the charge bench's lowest steps (S3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1. Each bench could move to its own code.
+     - At ss and 1.14 V the lock bench could pass at a neighbour of the
+       predicted code while the warm benches passed at the predicted one, so
+       every row passed and no single code met them all.
+     - High
+     - One committed code per corner in ``design/codes.json``, which the
+       sizing never writes. Every bench runs at exactly that code.
+     - Partly. ``design/codes.json`` holds the prediction for each corner and
+       says so, written by ``python -m potlock codes``. The benches that must
+       read it are not built yet.
+   * - S2. A divide-by-two fallback counted edges that the block cannot see.
+     - In a divide-by-two state every second pulse makes no crossing, so a
+       counter on ``n1``, ``reset`` or ``out`` sees nothing missing.
+     - Medium
+     - A fallback, if the harmonic test shows one is needed, uses internal
+       nets only and is proved on the schematic before layout.
+     - Not built yet. Comes with the harmonic test.
+   * - S3. The margins cannot be held at the charge bench's lowest charge.
+     - At 1.25 fC on 13 fF the first margin is at most 48 mV with no
+       precharge, and a longer delay at ff breaks the second margin at ss.
+     - High
+     - Both margins are held at 10 fC only. The lower steps are
+       characterisation.
+     - Done in the sizing, which holds the margins at 10 fC and prints the
+       first margin at 5, 2.5 and 1.25 fC where the model finds lock. The
+       committed view finds none below 10 fC (its least charge is 6.8 fC to
+       8.9 fC).
+   * - S4. A delay-line fallback cannot tell divide-by-two from lock over the
+       corners.
+     - The loop's delays spread 1.9 times from ff 1.26 V to ss 1.14 V, while
+       a divide-by-two phase is only twice the locked one.
+     - High
+     - The fallback, if needed, takes its timing from the pulses.
+     - Not built yet. Comes with the harmonic test.
+   * - S5. A committed code in the sizing view cannot survive a fresh sizing.
+     - A search that moves a corner's code breaks the fresh-view test, and
+       the warm benches would preset the wrong ``vauto``.
+     - Medium
+     - Codes live in ``design/codes.json``. The fresh-view test covers only
+       what the sizing computes.
+     - Partly. ``tests/test_sizing.py`` holds the committed view equal to a
+       fresh sizing run and the codes file equal to the prediction until a
+       search has run. The warm benches are not built yet.
+   * - S6. The charge row rested on a 10 fC step that was never counted.
+     - A warm bench counting only 5, 2.5 and 1.25 fC could see no locked
+       step.
+     - Medium
+     - 10 fC is counted first, and nothing is printed when it does not lock.
+     - Not built yet. Comes with the charge bench.
+   * - S7. Nets must cross the guard ring, and the check ignored crossings.
+     - ``n1``, ``reset``, ``vauto``, ``tail`` and ``vdd`` cross a ring
+       around INV1, the precharge and the reset device.
+     - Low
+     - A ``front_end`` cell inside the ring, the named nets on Metal2 or
+       above, and a check that fails on any other net over the ring.
+     - Not built yet. Comes with the top cell and the guard-ring check.
+   * - S8. A deck that sets its own seed makes all mismatch samples alike.
+     - A seed option after signoff's header overrides the sample's seed.
+     - Low
+     - Decks take the seed from the header only.
+     - Partly. ``tests/test_model.py`` checks that our own accuracy decks set
+       no seed. The bench decks are not built yet.
+   * - S9. The band was a figure to check, not a constraint of the sizing.
+     - A ring far below 2 GHz passes every margin at 10 fC, as the
+       first-numbers receiver did at 0.15 GHz at ss and 1.14 V.
+     - High
+     - The sizing places the dark ring between 1.6 GHz and 2.0 GHz at every
+       corner at its code and locked ``vauto``.
+     - Done in the sizing (band edges tested just past each limit). The
+       tool-accuracy test compares the predicted frequency with schematic
+       runs at tt, ss 1.14 V and ff 1.26 V.
+   * - S10. The band was held only in the model.
+     - A search that commits a different code from the prediction lands far
+       from the predicted frequency.
+     - High
+     - A free-running bench on the extracted netlist at the committed code,
+       and a search that picks the locking code nearest the band's middle.
+     - Not built yet. Comes with the free-running bench and the code search.
+   * - S11. One loop delay per corner cannot decide whether the band fits.
+     - A fitted delay of 52 ps to 159 ps at ff 1.26 V is needed to match the
+       dark ring, so a single value misplaces the band's codes.
+     - High
+     - Each crossing's delay comes from the slope of ``in`` and the load on
+       ``reset``. The period model is held within 20 % of dark-ring runs
+       before it sizes, and the sizing reports each corner's code span and the
+       frequency step of one code at ff.
+     - Done. The model integrates INV1 and INV2 with the kit's device table
+       for each slope. ``python -m potlock.accuracy`` runs the dark ring over
+       ``vauto`` and code at every corner. The view reports the code spans and
+       the step at ff (see T1).
+   * - S12. The first margin does not bound the frequency from above.
+     - A ring at 2.12 GHz dark still locks because each pulse stretches the
+       reset phase.
+     - Medium
+     - The band's upper edge is a constraint of its own.
+     - Done in the sizing. The free-running bench is not built yet.
+   * - S13. The band does not give sensitivity at ff.
+     - By hand, a 2.0 GHz ring at ff locks down to 4.3 fC and a 0.86 GHz ring
+       to 1.8 fC.
+     - Medium
+     - The sizing predicts the least charge per corner, and the charge bench
+       is held to that prediction.
+     - Partly. The view holds the predicted least charge per corner. The
+       charge bench is not built yet.
+   * - S14. A slow train first cannot seed a divide-by-two state.
+     - A ring inside the band fires on its own in every period of a 1.0 GHz
+       train.
+     - Medium
+     - A testbench switch holds ``reset`` high across every second pulse for
+       10 periods, at all five corners, at 10 fC and 5 fC.
+     - Not built yet. Comes with the harmonic test.
+
+Review of the tuning change
+---------------------------
+
+Taking ``vauto`` off the DAC changed the architecture, so one reviewer was
+given only the requirements, the plan and "Tuning of the third stage", and
+worked cases on a stand-in of the plan's first-numbers receiver with the
+change applied (about 90 schematic runs). It found five faults. None of them
+is fixed in this sizing, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1. At ff one unit step is about as wide as the band.
+     - In the stand-in at ff and 1.26 V, 6, 7 and 8 units gave 1.25 GHz,
+       1.72 GHz and 2.08 GHz. An offset of the reference diode moves every
+       unit together, and the loop no longer cancels it. Our sizing predicts
+       0.44 GHz for one unit at ff 1.26 V, with only codes 9 and 10 in the
+       band.
+     - High
+     - Finer steps at the fast corners, for example a range bit that scales
+       the units' mirror ratio, and a sizing limit on the step at ff.
+     - Open. The sizing reports the step, and ``signoff/pending`` holds it.
+   * - T2. The cold-start peak of ``in`` still exceeds 1.5 V.
+     - With ``vauto`` at 0 V the precharge lifts ``in`` close to vdd every
+       cycle, and a pulse landing then takes ``in`` to 1.56 V in the
+       stand-in. A code below about 4 to 6 units leaves ``in`` above 1.6 V
+       for good.
+     - Medium
+     - Cap the precharge current at start-up, for example with a series PMOS
+       on ``pbias``, or preset ``vauto`` near mid-range.
+     - Open. The model predicts the peak, and the tool-accuracy test compares
+       it with a 10 ns schematic cold start at three corners.
+   * - T3. Start-up is a slow settle, not a pump ramp.
+     - At ss and 1.14 V the duty sat at 41 % to 50 % from 5 ns on, so the
+       pump never ran at full current, and ``vauto`` came within 10 mV only
+       at 156 ns.
+     - Medium
+     - Model start-up as the loop's settling and size the pump against it.
+     - Open. The ramp check covers only the pump's own ramp, as the plan
+       defines it. ``lock_time_ns`` comes with the lock bench.
+   * - T4. The quarter-width precharge fault is not caught.
+     - The stand-in locked at all five corners with the quarter-width
+       precharge, at ``vauto`` 0.28 V to 0.57 V.
+     - Medium
+     - Have the lock bench fail when the settled ``vauto`` leaves 0.3 V to
+       0.9 V, or list the fault with this analysis.
+     - Not built yet. Comes with the lock bench and the fault entry.
+   * - T5. Unit switching kicks ``nbias``.
+     - ``nbias`` showed 20 mV to 55 mV peak to peak, which moved the duty at
+       ss and 1.14 V by 1.3 points through the pump's NMOS source.
+     - Low
+     - A reference leg of the DAC's own, or a MOS capacitor on ``nbias``.
+     - Open.
+
+The reviewer found no fault in the loop's sense and its single stable point,
+the settling time constant, the harmonic test at three corners, the second
+margin at the in-band codes, the delay spread from a reference offset, noise
+on ``nbias`` and the supply current.
 
 Budgets that close
 ------------------

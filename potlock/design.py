@@ -24,6 +24,8 @@ DEVICES = {
 MIN_WIDTH = 0.15
 MIN_LENGTH = 0.13
 DAC_BRANCHES = 6
+WEIGHTS = (1, 1, 2, 4, 8, 16)
+UNITS_PER_ROW = 8
 
 # the kit's drawing grid
 GRID_NM = 5
@@ -75,6 +77,22 @@ def _device(entry, model, where):
     return Device(model, w, l)
 
 
+def _predictions(entries, source):
+    """Predicted code and locked vauto per corner, where the sizing wrote them."""
+    if not isinstance(entries, dict):
+        raise DesignError(f"{source}: 'predicted' is not a table of corners")
+    found = {}
+    for corner, entry in entries.items():
+        if not isinstance(entry, dict):
+            raise DesignError(f"{source}: predicted.{corner} is not a table")
+        code = entry.get("code")
+        if isinstance(code, bool) or not isinstance(code, int) or not 1 <= code < 2 ** DAC_BRANCHES:
+            raise DesignError(f"{source}: predicted.{corner}.code is {code!r}, not a DAC code from 1 to 63")
+        vauto = _number(entry.get("vauto"), f"{source}: predicted.{corner}.vauto", 0.0)
+        found[corner] = {"code": code, "vauto": vauto}
+    return found
+
+
 class Design:
     def __init__(self, data, source="sizing view"):
         if not isinstance(data, dict) or not isinstance(data.get("cells"), dict):
@@ -108,17 +126,21 @@ class Design:
         if isinstance(per_row, bool) or not isinstance(per_row, int) or per_row < 1:
             raise DesignError(f"{source}: reset_stack.units_per_row is {per_row!r}, not a positive whole number")
         self.units_per_row = per_row
+        self.predicted = _predictions(data.get("predicted", {}), source)
 
     def device(self, cell, name):
         return self.devices[cell, name]
 
 
-def load(path=VIEW):
+def read(path=VIEW):
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except OSError as error:
         raise DesignError(f"cannot read sizing view {path}: {error.strerror}") from None
     except ValueError as error:
         raise DesignError(f"sizing view {path} is not JSON: {error}") from None
-    return Design(data, str(path))
+
+
+def load(path=VIEW):
+    return Design(read(path), str(Path(path)))

@@ -11,9 +11,9 @@ CODES = [f"code{bit}" for bit in range(design.DAC_BRANCHES)]
 PORTS = {
     "inverter": ["in", "out", "vdd", "vss"],
     "precharge": ["in", "reset", "vauto", "vdd"],
-    "dac_unit": ["top", "code", "vauto", "vss"],
+    "dac_unit": ["top", "code", "bias", "vss"],
     "dac_dummy": ["vss"],
-    "reset_stack": ["in", "reset", *CODES, "vauto", "vss"],
+    "reset_stack": ["in", "reset", *CODES, "nbias", "vss"],
     "bias": ["nbias", "pbias", "vdd", "vss"],
     "charge_pump": ["out_b", "nbias", "pbias", "vauto", "vdd", "vss"],
     "vauto_cap": ["vauto", "vss"],
@@ -45,7 +45,7 @@ def precharge(view):
 
 def dac_unit(view):
     return [mos("switch", "top", "code", "mid", "vss", view.device("dac_unit", "switch")),
-            mos("source", "mid", "vauto", "vss", "vss", view.device("dac_unit", "source"))]
+            mos("source", "mid", "bias", "vss", "vss", view.device("dac_unit", "source"))]
 
 
 def dac_dummy(view):
@@ -57,7 +57,7 @@ def reset_stack(view):
     lines = [mos("reset", "in", "reset", "tail", "vss", view.device("reset_stack", "reset"))]
     for bit, weight in enumerate(view.weights):
         for unit in range(weight):
-            lines.append(f"Xbit{bit}_{unit} tail code{bit} vauto vss dac_unit")
+            lines.append(f"Xbit{bit}_{unit} tail code{bit} nbias vss dac_unit")
 
     # one dummy at each end of every row
     units = sum(view.weights)
@@ -76,11 +76,12 @@ def bias(view):
 
 
 def charge_pump(view):
-    # both switches on out_b: a pump switched by out reverses the loop's sense
-    return [mos("psource", "pmid", "pbias", "vdd", "vdd", view.device("charge_pump", "psource")),
-            mos("pswitch", "vauto", "out_b", "pmid", "vdd", view.device("charge_pump", "pswitch")),
-            mos("nswitch", "vauto", "out_b", "nmid", "vss", view.device("charge_pump", "nswitch")),
-            mos("nsource", "nmid", "nbias", "vss", "vss", view.device("charge_pump", "nsource"))]
+    # Both switches on out_b, as a pump switched by out reverses the loop's sense. The switches sit at the
+    # rails so that no node swings to a rail between the sources and vauto and dumps its charge there.
+    return [mos("pswitch", "pmid", "out_b", "vdd", "vdd", view.device("charge_pump", "pswitch")),
+            mos("psource", "vauto", "pbias", "pmid", "vdd", view.device("charge_pump", "psource")),
+            mos("nsource", "vauto", "nbias", "nmid", "vss", view.device("charge_pump", "nsource")),
+            mos("nswitch", "nmid", "out_b", "vss", "vss", view.device("charge_pump", "nswitch"))]
 
 
 def vauto_cap(view):
@@ -91,7 +92,7 @@ def clock_receiver(view):
     return ["Xinv1 in n1 vdd vss inverter",
             "Xinv2 n1 reset vdd vss inverter",
             "Xprecharge in reset vauto vdd precharge",
-            f"Xreset_stack in reset {' '.join(CODES)} vauto vss reset_stack",
+            f"Xreset_stack in reset {' '.join(CODES)} nbias vss reset_stack",
             "Xinv3 reset out_b vdd vss inverter",
             "Xinv4 out_b out vdd vss inverter",
             "Xbias nbias pbias vdd vss bias",

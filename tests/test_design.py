@@ -17,8 +17,8 @@ class CommittedView(unittest.TestCase):
         self.assertEqual(view.weights, [1, 1, 2, 4, 8, 16])
         self.assertEqual(view.device("inverter", "p").model, "sg13_lv_pmos")
 
-    def test_says_it_is_written_from_the_plan(self):
-        self.assertIn("first numbers", committed()["about"])
+    def test_says_it_is_written_by_the_sizing(self):
+        self.assertIn("python -m potlock size", committed()["about"])
 
 
 class GarbledView(unittest.TestCase):

@@ -41,9 +41,12 @@ class Cells(unittest.TestCase):
                 self.assertTrue(model in MODELS or model in netlist.CELLS, f"{cell}: {model}")
 
     def test_mos_sizes_come_from_the_view(self):
-        _, lines = instances("precharge")
-        source = next(words for words in lines if words[0] == "Xsource")
-        self.assertIn("w=2u", source)
+        data = json.loads(design.VIEW.read_text())
+        data["cells"]["precharge"]["source"].update(w=2.5, l=0.26)
+        data["cells"]["precharge"]["switch"]["w"] = 2.5
+        lines = netlist.netlist("precharge", design.Design(data)).splitlines()
+        source = next(line.split() for line in lines if line.startswith("Xsource"))
+        self.assertIn("w=2.5u", source)
         self.assertIn("l=0.26u", source)
 
     def test_top_labels_inner_nets(self):
@@ -71,12 +74,17 @@ class Loop(unittest.TestCase):
         pump = next(words for words in lines if words[-1] == "charge_pump")
         self.assertEqual(pump[1:1 + len(netlist.PORTS["charge_pump"])][0], "out_b")
 
-    def test_vauto_drives_both_branches(self):
+    def test_vauto_drives_the_precharge_and_nbias_the_dac(self):
         _, lines = instances("clock_receiver")
-        for cell in ("precharge", "reset_stack", "charge_pump", "vauto_cap"):
+        for cell, port, net in (("precharge", "vauto", "vauto"), ("charge_pump", "vauto", "vauto"),
+                                ("vauto_cap", "vauto", "vauto"), ("reset_stack", "nbias", "nbias"),
+                                ("bias", "nbias", "nbias")):
             words = next(words for words in lines if words[-1] == cell)
             ports = dict(zip(netlist.PORTS[cell], words[1:]))
-            self.assertEqual(ports["vauto"], "vauto", cell)
+            self.assertEqual(ports[port], net, cell)
+        _, lines = instances("dac_unit")
+        gates = {words[0]: words[2] for words in lines}
+        self.assertEqual(gates["Xsource"], "bias")
 
 
 class Dac(unittest.TestCase):

@@ -104,9 +104,9 @@ def dac_geometry(view):
 
 def dac_unit(layout, view):
     canvas = Canvas(layout, "dac_unit")
-    rail, (top, code, vauto) = dac_geometry(view).draw(canvas)
+    rail, (top, code, bias) = dac_geometry(view).draw(canvas)
     canvas.pin("Metal1", "vss", rail.left, rail.bottom, rail.right, rail.top)
-    for net, stub in (("top", top), ("code", code), ("vauto", vauto)):
+    for net, stub in (("top", top), ("code", code), ("bias", bias)):
         canvas.pin("Metal1", net, stub.left, stub.bottom, stub.right, stub.top)
     return canvas
 
@@ -114,11 +114,11 @@ def dac_unit(layout, view):
 def dac_dummy(layout, view):
     canvas = Canvas(layout, "dac_dummy")
     geometry = dac_geometry(view)
-    rail, (top, code, vauto) = geometry.draw(canvas)
+    rail, (top, code, bias) = geometry.draw(canvas)
 
     # every terminal to vss: the first region down to the rail, the stubs joined at the top
     canvas.box("Metal1.drawing", top.left, rail.top, top.right, top.bottom)
-    canvas.box("Metal1.drawing", top.left, code.bottom, vauto.right, geometry.height)
+    canvas.box("Metal1.drawing", top.left, code.bottom, bias.right, geometry.height)
     canvas.pin("Metal1", "vss", rail.left, rail.bottom, rail.right, rail.top)
     return canvas
 
@@ -197,7 +197,7 @@ def reset_stack(layout, view):
 
     # Metal3 spines left of the array, nearest first, and the vss spine beyond them
     spine_pitch = tech.rule("Mn.a") + tech.rule("Mn.b")
-    spines = {net: -spine_pitch * (index + 1) for index, net in enumerate(["tail", "vauto", *reversed(codes)])}
+    spines = {net: -spine_pitch * (index + 1) for index, net in enumerate(["tail", "nbias", *reversed(codes)])}
     channel = Channel(canvas, spines)
     vss_right = min(spines.values()) - tech.rule("Mn.b")
     rails = []
@@ -214,12 +214,12 @@ def reset_stack(layout, view):
         canvas.place(dummy.cell, (len(row) + 1) * pitch, y)
         rails.append((y, (len(row) + 2) * pitch))
 
-        nets = ["vauto", "tail", *[f"code{bit}" for bit in sorted(set(row), reverse=True)]]
+        nets = ["nbias", "tail", *[f"code{bit}" for bit in sorted(set(row), reverse=True)]]
         tracks = {net: snap_up(y + first_track + index * spine_pitch) for index, net in enumerate(nets)}
         right = dict.fromkeys(nets, 0)
         for slot, bit in enumerate(row):
             x = (slot + 1) * pitch
-            for port, net in (("top", "tail"), ("code", f"code{bit}"), ("vauto", "vauto")):
+            for port, net in (("top", "tail"), ("code", f"code{bit}"), ("bias", "nbias")):
                 right[net] = max(right[net], channel.connect(unit.ports[port], x, y, tracks[net]))
         for net in nets:
             channel.track(net, tracks[net], right[net] + tech.rule("Vn.c1"))
@@ -248,5 +248,5 @@ def reset_stack(layout, view):
     for rail_y, rail_right in rails:
         canvas.box("Metal1.drawing", vss_left, rail_y, 0, rail_y + tap_height())
     canvas.pin("Metal1", "vss", vss_left, rails[0][0], vss_right, rails[-1][0] + tap_height())
-    channel.draw_spines(set(codes) | {"vauto"})
+    channel.draw_spines(set(codes) | {"nbias"})
     return canvas

@@ -1,0 +1,293 @@
+"""The model against ngspice runs of the receiver's schematic."""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import design, devices, misses, model, netlist, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "build" / "accuracy"
+LIMIT = 0.20
+
+# corners of the tool-accuracy test
+TOOL_CORNERS = ("tt", "ss_1v14", "ff_1v26")
+
+# dark runs, counted on reset's rising edges
+DARK_STOP_NS = 30
+DARK_FIRST_EDGE = 5
+DARK_LAST_EDGE = 25
+
+# lit runs, warm from the predicted vauto; the pulse arriving at the window's start is measured
+LIT_STOP_NS = 60
+LIT_WINDOW_NS = 40
+PULSES_COUNTED = 40
+
+# cold start, long enough for the peak of `in` before vauto has risen
+COLD_STOP_NS = 10
+
+# period-model sweep around each corner's prediction
+SWEEP_VAUTO_V = 0.05
+SWEEP_UNITS = 2
+
+
+class AccuracyError(RuntimeError):
+    pass
+
+
+def code_bits(code, vdd):
+    return "\n".join(f"Vcode{bit} c{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
+
+
+def dark_deck(corner, code, vauto):
+    vdd = corner["vdd"]
+    return f"""* dark ring, vauto held, written by potlock.accuracy
+{spice.header(corner)}
+.include cells.spice
+Vdd vdd 0 {vdd}
+{code_bits(code, vdd)}
+Cphotodiode in 0 {model.PHOTODIODE_F}
+Xdut in out c0 c1 c2 c3 c4 c5 vdd 0 clock_receiver
+Cload out 0 {model.OUT_LOAD_F}
+Vhold xdut.vauto 0 {vauto}
+Xtrip trip trip vdd 0 inverter
+.ic v(in)=0
+.control
+tran 2p {DARK_STOP_NS}n
+meas tran first when v(xdut.reset)={vdd / 2} rise={DARK_FIRST_EDGE}
+meas tran last when v(xdut.reset)={vdd / 2} rise={DARK_LAST_EDGE}
+meas tran trip_v find v(trip) at=1n
+meas tran cross when v(in)=v(trip) rise={DARK_LAST_EDGE}
+let slope = deriv(v(in))
+meas tran dark_slope find slope at=cross
+.endc
+.end
+"""
+
+
+def lit_deck(corner, code, vauto, charge=model.CHARGE_C):
+    vdd = corner["vdd"]
+    start = LIT_STOP_NS - LIT_WINDOW_NS
+    arrival = LIT_STOP_NS - 5
+    peak = charge / model.PULSE_HALF_S
+    return f"""* locked run, 10 fC at 2 GHz from a warm start, written by potlock.accuracy
+{spice.header(corner)}
+.include cells.spice
+Vdd vdd 0 {vdd}
+{code_bits(code, vdd)}
+Vshape shape 0 PWL(0 0 10p 1 20p 0 500p 0) r=0
+Gphoto 0 in shape 0 {peak}
+Cphotodiode in 0 {model.PHOTODIODE_F}
+Xdut in out c0 c1 c2 c3 c4 c5 vdd 0 clock_receiver
+Cload out 0 {model.OUT_LOAD_F}
+Xtrip trip trip vdd 0 inverter
+.ic v(xdut.vauto)={vauto}
+.control
+tran 2p {LIT_STOP_NS}n
+meas tran first when v(xdut.reset)={vdd / 2} rise=1 from={start}n
+meas tran last when v(xdut.reset)={vdd / 2} rise={PULSES_COUNTED} from={start}n
+meas tran trip_v find v(trip) at=1n
+meas tran arrival find v(in) at={arrival}n
+meas tran cross when v(in)=v(trip) rise=1 from={arrival}n
+let slope = deriv(v(in))
+meas tran lit_slope find slope at=cross
+meas tran reset_fall when v(xdut.reset)={vdd / 2} fall=1 from={arrival}n
+meas tran vauto_end find v(xdut.vauto) at={LIT_STOP_NS}n
+meas tran supply avg i(vdd) from={start}n to={LIT_STOP_NS}n
+.endc
+.end
+"""
+
+
+def cold_deck(corner, code, charge=model.CHARGE_C):
+    vdd = corner["vdd"]
+    peak = charge / model.PULSE_HALF_S
+    return f"""* cold start, 10 fC at 2 GHz, written by potlock.accuracy
+{spice.header(corner)}
+.include cells.spice
+Vdd vdd 0 {vdd}
+{code_bits(code, vdd)}
+Vshape shape 0 PWL(0 0 10p 1 20p 0 500p 0) r=0
+Gphoto 0 in shape 0 {peak}
+Cphotodiode in 0 {model.PHOTODIODE_F}
+Xdut in out c0 c1 c2 c3 c4 c5 vdd 0 clock_receiver
+Cload out 0 {model.OUT_LOAD_F}
+.ic v(xdut.vauto)=0
+.control
+tran 2p {COLD_STOP_NS}n
+meas tran in_peak max v(in)
+.endc
+.end
+"""
+
+
+def miss(predicted, measured):
+    """Relative miss of the model, signed: model over ngspice less one."""
+    if measured == 0:
+        raise AccuracyError("ngspice figure is zero, so no miss can be formed")
+    return predicted / measured - 1
+
+
+def judge(rows, accepted, limit=LIMIT):
+    """Rows are (check, corner, item, model, ngspice); the misses past the limit and the verdict."""
+    found = {(check, corner, item) for check, corner, item, predicted, measured in rows
+             if abs(miss(predicted, measured)) > limit}
+    checks = {row[0] for row in rows}
+    unlisted, stale = misses.judge(found, {entry for entry in accepted if entry[0] in checks})
+    return found, unlisted, stale
+
+
+class Runner:
+    def __init__(self, view_path=design.VIEW, folder=FOLDER, workers=None):
+        self.view = design.load(view_path)
+        self.data = design.read(view_path)
+        self.table = devices.load()
+        self.corners = spice.corners()
+        self.folder = Path(folder)
+        self.workers = workers or os.cpu_count() or 1
+        self.cache = {}
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "cells.spice").write_text("".join(netlist.netlist(cell, self.view) for cell in netlist.CELLS))
+
+    def receiver(self, name):
+        return model.Receiver(self.view, self.table, name, self.cache)
+
+    def prediction(self, name):
+        entry = self.data.get("predicted", {}).get(name)
+        if not entry:
+            raise AccuracyError(f"the sizing view has no prediction for corner {name}")
+        return entry
+
+    def simulate(self, jobs):
+        """Run (name, deck text, measures) jobs, each in its own folder."""
+        def one(job):
+            name, deck, wanted = job
+            folder = self.folder / name
+            (folder / "cells.spice").parent.mkdir(parents=True, exist_ok=True)
+            (folder / "cells.spice").write_text((self.folder / "cells.spice").read_text())
+            output = spice.run(folder, "run", deck)
+            return name, spice.measures(output, wanted, f"{folder}/run.out")
+
+        with ThreadPoolExecutor(self.workers) as pool:
+            return dict(pool.map(one, jobs))
+
+    def dark_job(self, name, code, vauto):
+        tag = f"dark_{name}_code{code}_vauto{vauto:.3f}"
+        return tag, dark_deck(self.corners[name], code, vauto), ("first", "last", "trip_v", "cross", "dark_slope")
+
+    def tool(self):
+        """Dark frequency, dark and lit slopes and both margins at the tool-accuracy corners."""
+        jobs = []
+        for name in TOOL_CORNERS:
+            entry = self.prediction(name)
+            jobs.append(self.dark_job(name, entry["code"], entry["vauto"]))
+            jobs.append((f"lit_{name}", lit_deck(self.corners[name], entry["code"], entry["vauto"]),
+                         ("first", "last", "trip_v", "arrival", "cross", "lit_slope", "reset_fall", "vauto_end",
+                          "supply")))
+            jobs.append((f"cold_{name}", cold_deck(self.corners[name], entry["code"]), ("in_peak",)))
+        results = self.simulate(jobs)
+
+        rows, notes = [], []
+        for name in TOOL_CORNERS:
+            entry = self.prediction(name)
+            receiver = self.receiver(name)
+            dark = results[self.dark_job(name, entry["code"], entry["vauto"])[0]]
+            lit = results[f"lit_{name}"]
+            frequency = (DARK_LAST_EDGE - DARK_FIRST_EDGE) / (dark["last"] - dark["first"])
+            i_pre = receiver.i_pre(entry["vauto"])
+            rows.append(("accuracy", name, "frequency", receiver.dark_frequency(entry["vauto"], entry["code"]),
+                         frequency))
+            rows.append(("accuracy", name, "dark_slope",
+                         float(model.FUNCTIONS["slope_rise"](i_pre, 0.0, receiver.c_in)), dark["dark_slope"]))
+            rows.append(("accuracy", name, "in_peak", receiver.startup_peak(entry["code"]),
+                         results[f"cold_{name}"]["in_peak"]))
+
+            period = (lit["last"] - lit["first"]) / (PULSES_COUNTED - 1)
+            locked = abs(period - model.PERIOD_S) < 0.01 * model.PERIOD_S
+            state = receiver.lock(entry["code"])
+            if state is None:
+                raise AccuracyError(f"{name}: the model finds no lock at code {entry['code']}")
+            if not locked:
+                notes.append(f"{name}: the lit run is not locked (reset period {period * 1e12:.1f} ps)")
+                rows.append(("accuracy", name, "lock", model.PERIOD_S, period))
+                continue
+            arrival = (LIT_STOP_NS - 5) * 1e-9
+            rows.append(("accuracy", name, "lit_slope", float(state["slope_lit"]), lit["lit_slope"]))
+            rows.append(("accuracy", name, "margin_in", state["margin_in"], lit["trip_v"] - lit["arrival"]))
+            rows.append(("accuracy", name, "margin_reset", state["margin_reset"],
+                         arrival + model.PERIOD_S - lit["reset_fall"]))
+            rows.append(("accuracy", name, "supply_current", receiver.supply_current(state), -lit["supply"]))
+            notes.append(f"{name}: lit run locked, vauto settled at {lit['vauto_end']:.3f} V "
+                         f"against {state['vauto']:.3f} V in the model")
+        return rows, notes
+
+    def sweep(self, names=None):
+        """The dark period model over vauto and code around every corner's prediction."""
+        names = list(names or self.corners)
+        points = {}
+        for name in names:
+            entry = self.prediction(name)
+            units = (entry["code"] + 1) // 2
+            codes = sorted({2 * max(1, units - SWEEP_UNITS) - 1, entry["code"],
+                            2 * min(sum(design.WEIGHTS), units + SWEEP_UNITS) - 1})
+            vautos = [round(entry["vauto"] + step, 3) for step in (-SWEEP_VAUTO_V, 0.0, SWEEP_VAUTO_V)]
+            points[name] = sorted({(entry["code"], vauto) for vauto in vautos}
+                                  | {(code, round(entry["vauto"], 3)) for code in codes})
+        jobs = [self.dark_job(name, code, vauto) for name in names for code, vauto in points[name]]
+        results = self.simulate(jobs)
+
+        rows = []
+        for name in names:
+            receiver = self.receiver(name)
+            for code, vauto in points[name]:
+                dark = results[self.dark_job(name, code, vauto)[0]]
+                frequency = (DARK_LAST_EDGE - DARK_FIRST_EDGE) / (dark["last"] - dark["first"])
+                rows.append(("period_model", name, f"code{code}_vauto{vauto:.3f}",
+                             receiver.dark_frequency(vauto, code), frequency))
+        return rows
+
+
+def report(rows, notes, found, unlisted, stale):
+    lines = [f"{'check':13s} {'corner':8s} {'item':22s} {'model':>11s} {'ngspice':>11s} {'miss':>7s}"]
+    for check, corner, item, predicted, measured in rows:
+        mark = " listed" if (check, corner, item) in found and (check, corner, item) not in unlisted else ""
+        mark = " UNLISTED" if (check, corner, item) in unlisted else mark
+        lines.append(f"{check:13s} {corner:8s} {item:22s} {predicted:11.4g} {measured:11.4g} "
+                     f"{miss(predicted, measured) * 100:+6.1f}%{mark}")
+    lines += notes
+    for entry in unlisted:
+        lines.append(f"accuracy: miss {'/'.join(entry)} is not on the list of accepted misses")
+    for entry in stale:
+        lines.append(f"accuracy: listed miss {'/'.join(entry)} did not happen; take it off the list")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m potlock.accuracy", description="Compare the model with ngspice.")
+    parser.add_argument("--part", choices=("tool", "sweep", "all"), default="all")
+    parser.add_argument("--view", default=str(design.VIEW))
+    parser.add_argument("--misses", default=str(misses.LIST))
+    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--workers", type=int, default=None)
+    arguments = parser.parse_args(argv)
+    try:
+        accepted = misses.load(arguments.misses)
+        runner = Runner(arguments.view, arguments.folder, arguments.workers)
+        rows, notes = [], []
+        if arguments.part in ("tool", "all"):
+            rows, notes = runner.tool()
+        if arguments.part in ("sweep", "all"):
+            rows += runner.sweep()
+        found, unlisted, stale = judge(rows, accepted)
+    except (AccuracyError, spice.SpiceError, design.DesignError, devices.DeviceTableError, model.ModelError,
+            misses.MissListError) as error:
+        print(f"accuracy: {error}", file=sys.stderr)
+        return 1
+    print(report(rows, notes, found, unlisted, stale))
+    return 1 if unlisted or stale else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
