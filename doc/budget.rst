@@ -2,10 +2,11 @@ Run time
 ========
 
 The plan's budget table ("Potlock architecture", section "Budgets") is an
-estimate until the whole sign-off run with its benches is timed. Today the
-run holds no bench, so we can only time its layout part. The figures below
-come from ``taskset -c 0,1 bash .ci/run`` with an empty HOME, on a clean
-clone of commit 994f5a6, pinned to two cores.
+estimate until the whole sign-off run with its benches is timed. The
+sign-off run holds no bench yet, but CI now also runs the sizing once, the
+model's comparison with ngspice and the pump's checks. The figures below come
+from ``taskset -c 0,1 bash .ci/run`` with an empty HOME, on a clean clone of
+commit 9286edb, pinned to two cores.
 
 .. list-table::
    :header-rows: 1
@@ -17,17 +18,23 @@ clone of commit 994f5a6, pinned to two cores.
      - 0 s
      - make and patch were present, so nothing was installed
    * - test
-     - 18 s
-     - Python package install, all netlists and GDS, 67 unit tests
+     - 892 s
+     - Python package install, all netlists and GDS, 155 unit tests (351 s,
+       most of it the fresh sizing run), ``make accuracy`` and ``make
+       pump-check``
    * - signoff
-     - 54 s
+     - 307 s
      - the whole ``signoff run`` on a fresh build
    * - whole CI
-     - 72 s
-     -
+     - about 1200 s
+     - the sum of the stages
 
-Inside that sign-off run, DRC of the five drawn cells took 20 s, LVS 5 s,
-extraction 5 s and the two layout faults 33 s. The same job unpinned, on
-all eight cores of this machine and a clean clone of commit 6f8076e, whose
-code equals 994f5a6, took 55 s in all. The benches' share of the plan's
-estimate, 62 to 71 CPU minutes, is still to be measured.
+Inside that sign-off run, DRC of the five drawn cells took 13 s, LVS 2 s and
+extraction 2 s. The three faults took 293 s, most of it the slope-sign fault,
+whose command runs the tool-accuracy part of ``python -m potlock.accuracy``
+on the clean copy and on the patched one, nine schematic runs each.
+
+The model's comparison runs 9 schematic runs at three corners and 25 dark
+rings over ``vauto`` and code at all five corners, each on one thread. The
+benches' share of the plan's estimate, 62 to 71 CPU minutes, is still to be
+measured.

@@ -41,16 +41,22 @@ def code_bits(code, vdd):
     return "\n".join(f"Vcode{bit} c{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
 
 
+def receiver(corner, code, charge=None):
+    """The supply, the code, the photodiode with its pulses where lit, the receiver and its load."""
+    vdd = corner["vdd"]
+    lines = [spice.header(corner), ".include cells.spice", f"Vdd vdd 0 {vdd}", code_bits(code, vdd)]
+    if charge is not None:
+        lines += ["Vshape shape 0 PWL(0 0 10p 1 20p 0 500p 0) r=0",
+                  f"Gphoto 0 in shape 0 {charge / model.PULSE_HALF_S}"]
+    lines += [f"Cphotodiode in 0 {model.PHOTODIODE_F}", "Xdut in out c0 c1 c2 c3 c4 c5 vdd 0 clock_receiver",
+              f"Cload out 0 {model.OUT_LOAD_F}"]
+    return "\n".join(lines)
+
+
 def dark_deck(corner, code, vauto):
     vdd = corner["vdd"]
     return f"""* dark ring, vauto held, written by potlock.accuracy
-{spice.header(corner)}
-.include cells.spice
-Vdd vdd 0 {vdd}
-{code_bits(code, vdd)}
-Cphotodiode in 0 {model.PHOTODIODE_F}
-Xdut in out c0 c1 c2 c3 c4 c5 vdd 0 clock_receiver
-Cload out 0 {model.OUT_LOAD_F}
+{receiver(corner, code)}
 Vhold xdut.vauto 0 {vauto}
 Xtrip trip trip vdd 0 inverter
 .ic v(in)=0
@@ -71,17 +77,8 @@ def lit_deck(corner, code, vauto, charge=model.CHARGE_C):
     vdd = corner["vdd"]
     start = LIT_STOP_NS - LIT_WINDOW_NS
     arrival = LIT_STOP_NS - 5
-    peak = charge / model.PULSE_HALF_S
     return f"""* locked run, 10 fC at 2 GHz from a warm start, written by potlock.accuracy
-{spice.header(corner)}
-.include cells.spice
-Vdd vdd 0 {vdd}
-{code_bits(code, vdd)}
-Vshape shape 0 PWL(0 0 10p 1 20p 0 500p 0) r=0
-Gphoto 0 in shape 0 {peak}
-Cphotodiode in 0 {model.PHOTODIODE_F}
-Xdut in out c0 c1 c2 c3 c4 c5 vdd 0 clock_receiver
-Cload out 0 {model.OUT_LOAD_F}
+{receiver(corner, code, charge)}
 Xtrip trip trip vdd 0 inverter
 .ic v(xdut.vauto)={vauto}
 .control
@@ -102,18 +99,8 @@ meas tran supply avg i(vdd) from={start}n to={LIT_STOP_NS}n
 
 
 def cold_deck(corner, code, charge=model.CHARGE_C):
-    vdd = corner["vdd"]
-    peak = charge / model.PULSE_HALF_S
     return f"""* cold start, 10 fC at 2 GHz, written by potlock.accuracy
-{spice.header(corner)}
-.include cells.spice
-Vdd vdd 0 {vdd}
-{code_bits(code, vdd)}
-Vshape shape 0 PWL(0 0 10p 1 20p 0 500p 0) r=0
-Gphoto 0 in shape 0 {peak}
-Cphotodiode in 0 {model.PHOTODIODE_F}
-Xdut in out c0 c1 c2 c3 c4 c5 vdd 0 clock_receiver
-Cload out 0 {model.OUT_LOAD_F}
+{receiver(corner, code, charge)}
 .ic v(xdut.vauto)=0
 .control
 tran 2p {COLD_STOP_NS}n
@@ -148,8 +135,8 @@ class Runner:
         self.folder = Path(folder)
         self.workers = workers or os.cpu_count() or 1
         self.cache = {}
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "cells.spice").write_text("".join(netlist.netlist(cell, self.view) for cell in netlist.CELLS))
+        self.results = {}
+        self.cells = "".join(netlist.netlist(cell, self.view) for cell in netlist.CELLS)
 
     def receiver(self, name):
         return model.Receiver(self.view, self.table, name, self.cache)
@@ -162,16 +149,19 @@ class Runner:
 
     def simulate(self, jobs):
         """Run (name, deck text, measures) jobs, each in its own folder."""
+        cells = {"cells.spice": self.cells}
+
         def one(job):
             name, deck, wanted = job
             folder = self.folder / name
-            (folder / "cells.spice").parent.mkdir(parents=True, exist_ok=True)
-            (folder / "cells.spice").write_text((self.folder / "cells.spice").read_text())
-            output = spice.run(folder, "run", deck)
+            output = spice.run(folder, "run", deck, cells)
             return name, spice.measures(output, wanted, f"{folder}/run.out")
 
+        # a dark run that the tool part made already serves the sweep too
+        fresh = [job for job in jobs if job[0] not in self.results]
         with ThreadPoolExecutor(self.workers) as pool:
-            return dict(pool.map(one, jobs))
+            self.results.update(pool.map(one, fresh))
+        return {job[0]: self.results[job[0]] for job in jobs}
 
     def dark_job(self, name, code, vauto):
         tag = f"dark_{name}_code{code}_vauto{vauto:.3f}"

@@ -6,8 +6,6 @@ import numpy as np
 import sympy as sp
 from scipy.optimize import brentq
 
-from . import devices
-
 # photodiode and stimulus of the specification
 PHOTODIODE_F = 10e-15
 PERIOD_S = 500e-12
@@ -17,9 +15,6 @@ OUT_LOAD_F = 10e-15
 WIRE_IN_F = 0.5e-15
 WIRE_VAUTO_F = 2e-15
 BOLTZMANN_T = 1.380649e-23 * 300.15
-
-# junction clamp of `in` when nothing discharges it, from the first-numbers runs
-CLAMP_V = 2.0
 
 # ramps of `in` for the delay table, V/s
 DELAY_SLOPES = np.geomspace(0.1e9, 200e9, 17)
@@ -31,11 +26,11 @@ STEP_START_V = 0.1
 STEP_LEVELS = np.geomspace(0.03, 0.9, 12)
 
 q, c, i_pre, i_dac, photo, noise = sp.symbols("Q C I_pre I_dac RP v_n", real=True)
-delay_rise, delay_fall, period, vdd, vm = sp.symbols("d_r d_f T V_dd V_m", positive=True)
+delay_rise, delay_fall, vdd, vm = sp.symbols("d_r d_f V_dd V_m", positive=True)
 v_in, v_n1, v_reset, c1, c2 = sp.symbols("v_in v_n1 v_reset C_n1 C_reset", positive=True)
 c_tail, v_top, v_tail, v_from, elapsed = sp.symbols("C_tail v_top v_tail v_from t", positive=True)
 conductance = sp.Symbol("G_reset", positive=True)
-t_high, t_low, c_vauto, i_pump, v_lock = sp.symbols("T_high T_low C_vauto I_pump V_lock", positive=True)
+t_high, c_vauto, i_pump = sp.symbols("T_high C_vauto I_pump", positive=True)
 n_current, p_current = sp.Function("I_n"), sp.Function("I_p")
 
 # `in` leaves Vm at the precharge's current and settles towards vdd as the branch runs out of headroom
@@ -69,9 +64,7 @@ EQUATIONS = {
     "tail_level": tail_level,
     "tail_sink": tail_sink,
     "dark_period": dark_period,
-    "balance": i_dac * t_high - i_pre * t_low - q,
-    "margin_balanced": (2 * q * delay_rise / period - i_pre * (period / 2 - 2 * delay_rise)) / c,
-    # the charge that lifts vauto to V_lock, over the pump's current halfway there
+    # the charge that lifts vauto to the locked value, over the pump's current halfway there
     "ramp": q / i_pump,
     "ripple": i_pump * t_high / c_vauto,
 }
@@ -88,7 +81,6 @@ FUNCTIONS = {
     "tail_level": sp.lambdify(FALL, tail_level, "numpy"),
     "tail_sink": sp.lambdify((v_from, i_dac, elapsed, c_tail), tail_sink, "numpy"),
     "dark_period": sp.lambdify((delay_rise, elapsed, delay_fall, v_from, i_pre, c, vm), dark_period, "numpy"),
-    "margin_balanced": sp.lambdify((q, delay_rise, period, i_pre, c), EQUATIONS["margin_balanced"], "numpy"),
     "ramp": sp.lambdify((q, i_pump), EQUATIONS["ramp"], "numpy"),
     "ripple": sp.lambdify((i_pump, t_high, c_vauto), EQUATIONS["ripple"], "numpy"),
 }
@@ -577,7 +569,11 @@ class Receiver:
         return state
 
     def lock(self, code, charge=CHARGE_C, period=PERIOD_S, step=0.05):
-        """Locked cycle at which the pump's charge balances, or None."""
+        """Locked cycle at the vauto where the cycle's duty meets the pump's balance, or None.
+
+        The cycle itself carries the charge balance on `in`: what the pulse and the precharge bring in
+        one period, the reset branch takes out.
+        """
 
         def balance(vauto):
             state = self.cycle(vauto, code, charge, period)

@@ -1,11 +1,6 @@
 """Charge pump against ngspice: current ratio, ramp time and duty target."""
 
 import argparse
-import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, devices, misses, model, netlist
+from . import design, devices, misses, model, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "pumpcheck"
@@ -38,8 +33,6 @@ RAMP_STOP_S = 300e-9
 RAMP_STEP_S = 0.1e-9
 
 WORKERS = 2
-NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
-FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
 
 
 class PumpCheckError(RuntimeError):
@@ -48,19 +41,14 @@ class PumpCheckError(RuntimeError):
 
 # decks
 
-def header(title, corner, kit):
-    return [title,
-            f".lib {kit} {corner['section']}",
-            f".temp {corner['temp']:g}",
-            ".include cells.spice",
-            ".options num_threads=1",
-            f"Vdd vdd 0 {corner['vdd']:g}"]
+def header(title, corner):
+    return [title, spice.header(corner), ".include cells.spice", f"Vdd vdd 0 {corner['vdd']:g}"]
 
 
-def dc_deck(corner, kit):
+def dc_deck(corner):
     # Each pump sits behind a zero-volt source on the swept vauto, signed so that both read positive.
     return "\n".join([
-        *header("pump ratio", corner, kit),
+        *header("pump ratio", corner),
         "Vlow low 0 0",
         f"Vhigh high 0 {corner['vdd']:g}",
         f"Vauto vauto 0 {SWEEP_START:g}",
@@ -80,10 +68,10 @@ def dc_deck(corner, kit):
         ""])
 
 
-def ramp_deck(corner, kit, vauto):
+def ramp_deck(corner, vauto):
     vdd = corner["vdd"]
     return "\n".join([
-        *header("pump ramp", corner, kit),
+        *header("pump ramp", corner),
         "Vlow low 0 0",
         f"Vin in 0 {vdd / 2:g}",
         f"Vreset reset 0 {vdd:g}",
@@ -100,90 +88,12 @@ def ramp_deck(corner, kit, vauto):
         ""])
 
 
-# running
-
-def ngspice_version():
-    try:
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    except FileNotFoundError:
-        raise PumpCheckError("ngspice is not installed or not on PATH") from None
-    match = re.search(r"ngspice-(\S+)", result.stdout)
-    if not match:
-        raise PumpCheckError(f"cannot read the version from 'ngspice -v': {result.stdout.strip()[:200]!r}")
-    return f"ngspice-{match.group(1)}"
-
-
-def prepare(folder, deck, cells, spiceinit):
-    # Clear the folder first, so that a dc.txt left by an earlier run is never read as this run's.
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
-    (folder / "cells.spice").write_text(cells)
-    (folder / "deck.cir").write_text(deck)
-    return folder
-
-
-def simulate(folder):
-    """Run deck.cir in folder and return what ngspice printed."""
-    # the kit's .spiceinit finds the OSDI models through $PDK_ROOT/$PDK, and the shell's PDK names another kit
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-
-    # No wall-clock timeout: each deck's own stop time bounds the run, and a slow machine must not fail it.
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise PumpCheckError("ngspice is not installed or not on PATH") from None
-    output = result.stdout + result.stderr
-    (Path(folder) / "ngspice.out").write_text(output)
-    failed(output, result.returncode, folder)
-    return output
-
-
-def failed(output, returncode, where):
-    """Raise on a nonzero exit or on an error line, since ngspice exits 0 after many errors."""
-    errors = [line.strip() for line in output.splitlines() if FAILED.search(line)]
-    if returncode != 0 or errors:
-        tail = "\n".join(errors[:10] or output.splitlines()[-10:])
-        raise PumpCheckError(f"ngspice failed in {where} (exit code {returncode}):\n{tail}")
-
-
 # reading
 
-def number(text, where):
-    if not NUMBER.fullmatch(text):
-        raise PumpCheckError(f"{where} is {text!r}, not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise PumpCheckError(f"{where} is {text!r}, not a finite number")
-    return value
-
-
-def measure(output, name):
-    """Value of one .meas line in ngspice's output."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S*)", output, re.MULTILINE)
-    if not found:
-        raise PumpCheckError(f"ngspice printed no measure {name}")
-    if len(found) > 1:
-        raise PumpCheckError(f"ngspice printed the measure {name} {len(found)} times")
-    return number(found[0], f"measure {name}")
-
-
-def read_sweep(text):
+def read_sweep(path):
     """vauto, charging and discharging currents of the DC run's wrdata table."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise PumpCheckError("the DC table is empty")
-    if lines[0] != SWEEP_HEADER:
-        raise PumpCheckError(f"the DC table's header is {' '.join(lines[0])!r}, expected {' '.join(SWEEP_HEADER)!r}")
-    rows = []
-    for index, words in enumerate(lines[1:], 2):
-        if len(words) != len(SWEEP_HEADER):
-            raise PumpCheckError(f"line {index} of the DC table has {len(words)} values, expected {len(SWEEP_HEADER)}")
-        rows.append([number(word, f"line {index} of the DC table") for word in words])
-    vauto, charging, discharging = (np.array(column) for column in zip(*rows)) if rows else ([], [], [])
+    columns = spice.table(path, SWEEP_HEADER)
+    vauto, charging, discharging = (np.array(columns[name]) for name in SWEEP_HEADER)
     expected = np.arange(round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP) + 1) * SWEEP_STEP + SWEEP_START
     if len(vauto) != len(expected) or np.max(np.abs(vauto - expected)) > 1e-6:
         raise PumpCheckError(f"the DC table does not sweep vauto from {SWEEP_START:g} V to {SWEEP_STOP:g} V "
@@ -245,55 +155,45 @@ def predicted_vauto(view, names, source):
     return {name: view.predicted[name]["vauto"] for name in names}
 
 
-def run(kind, folder, deck, cells, spiceinit):
+def run(kind, folder, deck, cells):
     """One ngspice run, giving its DC table or its ramp time, or the error that stopped it."""
     try:
-        folder = prepare(folder, deck, cells, spiceinit)
-        output = simulate(folder)
+        output = spice.run(folder, kind, deck, {"cells.spice": cells})
         if kind == "ramp":
-            return measure(output, "ramp")
-        try:
-            text = (folder / "dc.txt").read_text()
-        except OSError as error:
-            raise PumpCheckError(f"ngspice wrote no DC table in {folder}: {error.strerror}") from None
-        return read_sweep(text)
-    except PumpCheckError as error:
+            return spice.measures(output, ["ramp"], f"{folder}/ramp.out")["ramp"]
+        return read_sweep(Path(folder) / "dc.txt")
+    except (spice.SpiceError, PumpCheckError) as error:
         return error
 
 
-def check(view_path, folder=FOLDER, names=None, table_path=None, limits=devices.LIMITS):
+def check(view_path, folder=FOLDER, names=None, table_path=None, limits=spice.LIMITS):
     """The three checks at every corner: their lines, the misses found and the figures."""
     view = design.load(view_path)
     table = devices.load(table_path)
-    corners = devices.corners(limits)
+    corners = spice.corners(limits)
     if names is not None:
-        unknown = set(names) - {corner["name"] for corner in corners}
+        unknown = set(names) - set(corners)
         if unknown:
             raise PumpCheckError(f"the specification has no corner {', '.join(sorted(unknown))}")
-        corners = [corner for corner in corners if corner["name"] in names]
-    locked = predicted_vauto(view, [corner["name"] for corner in corners], view_path)
-    try:
-        kit, spiceinit = devices.kit_files(sorted({corner["section"] for corner in corners}))
-    except devices.SweepError as error:
-        raise PumpCheckError(str(error)) from None
-    ngspice_version()
+        corners = {name: corner for name, corner in corners.items() if name in names}
+    locked = predicted_vauto(view, list(corners), view_path)
+
+    # decks
     cells = "".join(netlist.netlist(cell, view) for cell in CELLS)
+    decks = {}
+    for name, corner in corners.items():
+        decks[name, "dc"] = dc_deck(corner)
+        decks[name, "ramp"] = ramp_deck(corner, locked[name])
 
     # the model works while ngspice runs
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {}
-        for corner in corners:
-            name = corner["name"]
-            futures[name, "dc"] = pool.submit(run, "dc", Path(folder) / f"{name}_dc",
-                                              dc_deck(corner, kit), cells, spiceinit)
-            futures[name, "ramp"] = pool.submit(run, "ramp", Path(folder) / f"{name}_ramp",
-                                                ramp_deck(corner, kit, locked[name]), cells, spiceinit)
-        receivers = {corner["name"]: model.Receiver(view, table, corner["name"]) for corner in corners}
+        futures = {(name, kind): pool.submit(run, kind, Path(folder) / f"{name}_{kind}", deck, cells)
+                   for (name, kind), deck in decks.items()}
+        receivers = {name: model.Receiver(view, table, name) for name in corners}
         results = {key: future.result() for key, future in futures.items()}
 
     lines, found, figures = [], set(), {}
-    for corner in corners:
-        name = corner["name"]
+    for name in corners:
         corner_lines, figures[name] = judge_corner(receivers[name], locked[name],
                                                    results[name, "dc"], results[name, "ramp"])
         for check_name, status, text in corner_lines:
@@ -358,7 +258,7 @@ def main(argv=None):
     try:
         accepted = misses.load()
         lines, found, _ = check(arguments.view, arguments.folder)
-    except (PumpCheckError, design.DesignError, devices.DeviceTableError, devices.SweepError,
+    except (PumpCheckError, spice.SpiceError, design.DesignError, devices.DeviceTableError,
             model.ModelError, misses.MissListError) as error:
         print(f"pumpcheck: {error}", file=sys.stderr)
         print("pumpcheck: FAIL")

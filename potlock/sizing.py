@@ -4,11 +4,10 @@ import argparse
 import copy
 import json
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import design, devices, model
+from . import design, devices, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "clock_receiver.limits.toml"
@@ -50,21 +49,11 @@ class SizingError(ValueError):
 
 
 def corners(limits=LIMITS):
+    """Names of the specification's corners, which must include those that the margins and ramp are held at."""
     try:
-        with open(limits, "rb") as handle:
-            data = tomllib.load(handle)
-    except OSError as error:
-        raise SizingError(f"cannot read the specification {limits}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"specification {limits} is not TOML: {error}") from None
-    entries = data.get("corner")
-    if not isinstance(entries, list) or not entries:
-        raise SizingError(f"specification {limits} has no [[corner]] entries")
-    names = []
-    for entry in entries:
-        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
-            raise SizingError(f"specification {limits} has a corner without a name")
-        names.append(entry["name"])
+        names = list(spice.corners(limits))
+    except spice.SpiceError as error:
+        raise SizingError(str(error)) from None
     for needed in (MARGIN_IN_CORNER, MARGIN_RESET_CORNER, RAMP_CORNER):
         if needed not in names:
             raise SizingError(f"specification {limits} has no corner {needed}")

@@ -1,5 +1,6 @@
 """Running our own ngspice decks with the kit's models."""
 
+import math
 import os
 import re
 import shutil
@@ -15,6 +16,7 @@ SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 TIMEOUT_S = 1800
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -60,12 +62,19 @@ def header(corner):
                       ".options num_threads=1"])
 
 
-def run(folder, name, deck):
-    """Write and run one deck in its own folder; the text ngspice printed."""
+def run(folder, name, deck, files=None):
+    """Run one deck in an emptied folder, with the given files beside it; the text ngspice printed."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    files = files or {}
+
+    # a fresh folder, so that an output left by an earlier run is never read as this run's
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     _, spiceinit = kit()
     shutil.copyfile(spiceinit, folder / ".spiceinit")
+    for file_name, content in files.items():
+        (folder / file_name).write_text(content)
     (folder / f"{name}.sp").write_text(deck)
 
     # the kit's .spiceinit finds the OSDI models through $PDK_ROOT/$PDK, and a shell may carry another kit's PDK
@@ -80,22 +89,58 @@ def run(folder, name, deck):
     output = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(output)
 
-    # ngspice exits 0 after many errors, so we also look for its error lines
-    errors = [line for line in output.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        tail = "\n".join(errors[:10] or output.splitlines()[-10:])
-        raise SpiceError(f"ngspice failed on {folder / name}.sp (exit code {result.returncode}):\n{tail}")
+    check(output, result.returncode, f"{folder / name}.sp")
     return output
 
 
+def check(output, returncode, where):
+    """Raise on a nonzero exit or on an error line, since ngspice exits 0 after many errors and aborted runs."""
+    errors = [line.strip() for line in output.splitlines() if FAILED.search(line)]
+    if returncode != 0 or errors:
+        tail = "\n".join(errors[:10] or output.splitlines()[-10:])
+        raise SpiceError(f"ngspice failed on {where} (exit code {returncode}):\n{tail}")
+
+
+def number(text, where):
+    if not re.fullmatch(NUMBER, text):
+        raise SpiceError(f"{where} is {text!r}, not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise SpiceError(f"{where} is {text!r}, not a finite number")
+    return value
+
+
 def measures(output, names, where="ngspice output"):
-    """The named measures as numbers; a missing or failed one is an error."""
+    """The named measures as numbers; a missing, failed, garbled or repeated one is an error."""
     found = {}
     for name in names:
-        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})(?=\s|$)", output, re.MULTILINE | re.IGNORECASE)
-        if not match:
+        values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S*)", output, re.MULTILINE | re.IGNORECASE)
+        if not values:
             failed = re.search(rf"^\s*{re.escape(name)}\b.*fail", output, re.MULTILINE | re.IGNORECASE)
             reason = "failed" if failed else "is missing"
             raise SpiceError(f"{where}: measure {name} {reason}")
-        found[name] = float(match.group(1))
+        if len(values) > 1:
+            raise SpiceError(f"{where}: measure {name} is printed {len(values)} times")
+        found[name] = number(values[0], f"{where}: measure {name}")
     return found
+
+
+def table(path, names):
+    """Columns of a wrdata file by name, checked against the header that ngspice wrote."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"ngspice wrote no {path}: {error.strerror}") from None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise SpiceError(f"{path} is empty")
+    if lines[0] != list(names):
+        raise SpiceError(f"the header of {path} is {' '.join(lines[0])!r}, expected {' '.join(names)!r}")
+
+    rows = []
+    for index, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise SpiceError(f"line {index} of {path} has {len(words)} values, expected {len(names)}")
+        rows.append([number(word, f"line {index} of {path}") for word in words])
+    return {name: [row[column] for row in rows] for column, name in enumerate(names)}

@@ -1,11 +1,10 @@
 import copy
 import json
-import shutil
 import tempfile
 import unittest
 from pathlib import Path
 
-from potlock import devices
+from potlock import devices, spice
 
 TABLE = json.loads(devices.TABLE.read_text())
 
@@ -73,15 +72,13 @@ class Figures(unittest.TestCase):
 
     def test_twice_the_width_carries_twice_the_current(self):
         # runs ngspice, and fails without it
-        kit, spiceinit = devices.kit_files()
+        kit, _ = devices.kit_files()
         with tempfile.TemporaryDirectory() as folder:
-            folder = Path(folder)
-            shutil.copyfile(spiceinit, folder / ".spiceinit")
-            (folder / "point.cir").write_text(
-                f"* one NMOS at W = 2 um\n.lib {kit} mos_tt\n.temp 27\nVg g 0 dc 1.2\nVd d 0 dc 1\n"
-                "Xn d g 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n"
-                ".control\nset wr_vecnames\ndc vd 1 1 0.1\nwrdata point.txt i(vd)\n.endc\n.end\n")
-            devices.run(folder, "point.cir")
+            folder = Path(folder) / "run"
+            spice.run(folder, "point",
+                      f"* one NMOS at W = 2 um\n.lib {kit} mos_tt\n.temp 27\nVg g 0 dc 1.2\nVd d 0 dc 1\n"
+                      "Xn d g 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n"
+                      ".control\nset wr_vecnames\ndc vd 1 1 0.1\nwrdata point.txt i(vd)\n.endc\n.end\n")
             measured = -devices.read_columns(folder / "point.txt")["i(vd)"][0][0]
         table = devices.device(TABLE, "tt", "n", 0.13)["id"][24][11]
 

@@ -5,7 +5,7 @@ from unittest import mock
 
 import numpy as np
 
-from potlock import design, pumpcheck
+from potlock import design, pumpcheck, spice
 
 POINTS = [round(0.3 + 0.05 * step, 2) for step in range(13)]
 HEADER = " v-sweep         i(vcharging)    i(vdischarging)"
@@ -17,6 +17,14 @@ def table(rows):
 
 def flat(charging=10e-6, discharging=10e-6):
     return [(v, charging, discharging) for v in POINTS]
+
+
+def read_sweep(text):
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "dc.txt")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return pumpcheck.read_sweep(path)
 
 
 class Limits(unittest.TestCase):
@@ -59,11 +67,11 @@ class WorstPoint(unittest.TestCase):
 class Duty(unittest.TestCase):
     def test_interpolated_between_points(self):
         rows = [(v, 10e-6, 10e-6 + (v - 0.3) * 20e-6) for v in POINTS]
-        sweep = pumpcheck.read_sweep(table(rows))
+        sweep = read_sweep(table(rows))
         self.assertAlmostEqual(pumpcheck.dc_duty(sweep, 0.425), 12.5 / 22.5)
 
     def test_outside_the_sweep_cannot_run(self):
-        sweep = pumpcheck.read_sweep(table(flat()))
+        sweep = read_sweep(table(flat()))
         with self.assertRaises(pumpcheck.PumpCheckError):
             pumpcheck.dc_duty(sweep, 0.25)
 
@@ -72,54 +80,59 @@ class Reading(unittest.TestCase):
     OUTPUT = "No. of Data Rows : 3001\nramp                =  4.429730e-08\n"
 
     def test_measure(self):
-        self.assertEqual(pumpcheck.measure(self.OUTPUT, "ramp"), 4.42973e-08)
+        self.assertEqual(spice.measures(self.OUTPUT, ["ramp"]), {"ramp": 4.42973e-08})
 
     def test_missing_measure_line(self):
-        with self.assertRaisesRegex(pumpcheck.PumpCheckError, "no measure ramp"):
-            pumpcheck.measure("No. of Data Rows : 3001\n", "ramp")
+        with self.assertRaisesRegex(spice.SpiceError, "measure ramp is missing"):
+            spice.measures("No. of Data Rows : 3001\n", ["ramp"])
 
     def test_garbled_measure(self):
-        with self.assertRaisesRegex(pumpcheck.PumpCheckError, "not a number"):
-            pumpcheck.measure("ramp = 4.4x9730e-08\n", "ramp")
+        with self.assertRaisesRegex(spice.SpiceError, "not a number"):
+            spice.measures("ramp = 4.4x9730e-08\n", ["ramp"])
 
     def test_empty_output(self):
-        with self.assertRaises(pumpcheck.PumpCheckError):
-            pumpcheck.measure("", "ramp")
-        with self.assertRaises(pumpcheck.PumpCheckError):
-            pumpcheck.read_sweep("")
+        with self.assertRaises(spice.SpiceError):
+            spice.measures("", ["ramp"])
+        with self.assertRaises(spice.SpiceError):
+            read_sweep("")
 
     def test_sweep(self):
-        vauto, charging, discharging = pumpcheck.read_sweep(table(flat(9e-6, 10e-6)))
+        vauto, charging, discharging = read_sweep(table(flat(9e-6, 10e-6)))
         self.assertEqual(list(vauto), POINTS)
         np.testing.assert_allclose(charging / discharging, 0.9)
 
     def test_garbled_sweep_number(self):
         text = table(flat()).replace("1.00000000e-05", "1.0000O000e-05", 1)
-        with self.assertRaisesRegex(pumpcheck.PumpCheckError, "not a number"):
-            pumpcheck.read_sweep(text)
+        with self.assertRaisesRegex(spice.SpiceError, "not a number"):
+            read_sweep(text)
 
     def test_sweep_missing_a_point(self):
         with self.assertRaisesRegex(pumpcheck.PumpCheckError, "does not sweep"):
-            pumpcheck.read_sweep(table(flat()[:-1]))
+            read_sweep(table(flat()[:-1]))
 
     def test_sweep_with_a_short_row(self):
         text = table(flat()) + " 9.50000000e-01  1.0e-05\n"
-        with self.assertRaisesRegex(pumpcheck.PumpCheckError, "2 values"):
-            pumpcheck.read_sweep(text)
+        with self.assertRaisesRegex(spice.SpiceError, "2 values"):
+            read_sweep(text)
 
     def test_negative_current(self):
         rows = flat()
         rows[4] = (rows[4][0], -1e-6, rows[4][2])
         with self.assertRaisesRegex(pumpcheck.PumpCheckError, "charging current is not positive at vauto = 0.50"):
-            pumpcheck.read_sweep(table(rows))
+            read_sweep(table(rows))
 
     def test_error_line_fails_the_run(self):
-        with self.assertRaisesRegex(pumpcheck.PumpCheckError, "out of interval"):
-            pumpcheck.failed("Error: measure  ramp  when(WHEN) : out of interval\n", 0, "run")
+        with self.assertRaisesRegex(spice.SpiceError, "out of interval"):
+            spice.check("Error: measure  ramp  when(WHEN) : out of interval\n", 0, "run")
+
+    def test_aborted_analysis_fails_the_run(self):
+        output = "doAnalyses: TRAN:  Timestep too small; time = 1e-08\nrun simulation(s) aborted\n"
+        with self.assertRaisesRegex(spice.SpiceError, "Timestep too small"):
+            spice.check(output, 0, "run")
 
     def test_exit_code_fails_the_run(self):
-        with self.assertRaises(pumpcheck.PumpCheckError):
-            pumpcheck.failed("ramp = 4e-08\n", 1, "run")
+        with self.assertRaises(spice.SpiceError):
+            spice.check("ramp = 4e-08\n", 1, "run")
 
 
 class Misses(unittest.TestCase):
@@ -144,8 +157,20 @@ class Misses(unittest.TestCase):
 
     def test_missing_ngspice_fails(self):
         with tempfile.TemporaryDirectory() as empty, mock.patch.dict(os.environ, PATH=empty):
-            with self.assertRaisesRegex(pumpcheck.PumpCheckError, "ngspice is not installed"):
-                pumpcheck.ngspice_version()
+            error = pumpcheck.run("ramp", os.path.join(empty, "tt_ramp"), "* empty\n.end\n", "")
+        self.assertIsInstance(error, spice.SpiceError)
+        self.assertIn("ngspice is not installed", str(error))
+
+    def test_old_table_is_not_read(self):
+        # the deck writes no dc.txt, so the one left in the folder must not pass for its sweep
+        with tempfile.TemporaryDirectory() as folder:
+            run_folder = os.path.join(folder, "tt_dc")
+            os.mkdir(run_folder)
+            with open(os.path.join(run_folder, "dc.txt"), "w") as handle:
+                handle.write(table(flat()))
+            error = pumpcheck.run("dc", run_folder, "* no table\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\n.endc\n.end\n", "")
+        self.assertIsInstance(error, spice.SpiceError)
+        self.assertIn("ngspice wrote no", str(error))
 
 
 class Typical(unittest.TestCase):
@@ -157,7 +182,7 @@ class Typical(unittest.TestCase):
         try:
             cls.lines, cls.found, figures = pumpcheck.check(design.VIEW, cls.folder.name, names=["tt"])
             cls.figures, cls.error = figures["tt"], None
-        except (pumpcheck.PumpCheckError, design.DesignError) as error:
+        except (pumpcheck.PumpCheckError, spice.SpiceError, design.DesignError) as error:
             cls.error = str(error)
 
     @classmethod
