@@ -191,7 +191,7 @@ class Runner:
                          frequency))
             rows.append(("accuracy", name, "dark_slope",
                          float(model.FUNCTIONS["slope_rise"](i_pre, 0.0, receiver.c_in)), dark["dark_slope"]))
-            rows.append(("accuracy", name, "in_peak", receiver.startup_peak(entry["code"]),
+            rows.append(("accuracy", name, "in_peak", receiver.startup_peak(),
                          results[f"cold_{name}"]["in_peak"]))
 
             period = (lit["last"] - lit["first"]) / (PULSES_COUNTED - 1)
@@ -209,8 +209,9 @@ class Runner:
             rows.append(("accuracy", name, "margin_reset", state["margin_reset"],
                          arrival + model.PERIOD_S - lit["reset_fall"]))
             rows.append(("accuracy", name, "supply_current", receiver.supply_current(state), -lit["supply"]))
-            notes.append(f"{name}: lit run locked, vauto settled at {lit['vauto_end']:.3f} V "
-                         f"against {state['vauto']:.3f} V in the model")
+            rows.append(("accuracy", name, "locked_vauto", state["vauto"], lit["vauto_end"]))
+            rows.append(("accuracy", name, "trip_point", receiver.vm, lit["trip_v"]))
+            notes.append(f"{name}: lit run locked")
         return rows, notes
 
     def sweep(self, names=None):

@@ -217,7 +217,6 @@ class Receiver:
         self.vm = trip_point(self.devices, n, p)
         self.gm = float(self.devices.transconductance("n", n.w, n.l, self.vm, self.vm)
                         + self.devices.transconductance("p", p.w, p.l, vdd - self.vm, vdd - self.vm))
-        self.crowbar_at_vm = float(self.current("inverter", "n", self.vm, self.vm))
 
     def _capacitance(self):
         table = self.devices
@@ -661,7 +660,7 @@ class Receiver:
         charging = float(np.interp(state["vauto"], self.vauto_grid, self.charging_grid))
         return float(FUNCTIONS["ripple"](charging, state["reset_fall"] - state["reset_rise"], self.c_vauto))
 
-    def startup_peak(self, code, charge=CHARGE_C):
+    def startup_peak(self, charge=CHARGE_C):
         """Peak of `in` at cold start: a pulse landing on the top of the dark swing with `vauto` at 0 V."""
         i_pre = self.i_pre(0.0)
         rise = self.delay(FUNCTIONS["slope_rise"](i_pre, 0.0, self.c_in))

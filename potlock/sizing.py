@@ -181,7 +181,7 @@ def evaluate(arguments):
                  "span": code_span(found)}
         result["corners"][name] = entry
         result["failures"] += check_corner(name, code, frequency, state["margin_in"], state["margin_reset"],
-                                           receiver.ramp_time(state["vauto"]), receiver.startup_peak(code))
+                                           receiver.ramp_time(state["vauto"]), receiver.startup_peak())
     return result
 
 
@@ -241,7 +241,7 @@ def predictions(result, table):
             "least_charge_fc": None if least is None else round(least * 1e15, 2),
             "ramp_ns": round(receiver.ramp_time(state["vauto"]) * 1e9, 1),
             "ripple_mv": round(receiver.ripple(state) * 1e3, 2),
-            "in_peak_v": round(receiver.startup_peak(code), 3),
+            "in_peak_v": round(receiver.startup_peak(), 3),
             "supply_current_ua": round(receiver.supply_current(state) * 1e6, 1),
             "jitter_ps": round(receiver.jitter(state) * 1e12, 4),
             "slope_dark_v_per_ns": round(FUNCTIONS_SLOPE(receiver, state, lit=False) * 1e-9, 3),

@@ -52,7 +52,7 @@ The project needs the tool `signoff`, and `signoff run` is its sign-off. It runs
 
 | command | what it compares | limit |
 |---|---|---|
-| `python -m potlock.accuracy` | dark frequency, dark and lit slope, both margins, supply current and peak of `in` at tt, ss 1.14 V and ff 1.26 V, and the dark ring over `vauto` and code at every corner, against schematic runs in ngspice | 20 % |
+| `python -m potlock.accuracy` | dark frequency, dark and lit slope, both margins, supply current, peak of `in`, locked `vauto` and trip point at tt, ss 1.14 V and ff 1.26 V, and the dark ring over `vauto` and code at every corner, against schematic runs in ngspice | 20 % |
 | `python -m potlock.pumpcheck` | the pump's current ratio over `vauto` from 0.3 V to 0.9 V, its ramp time and the duty it sets, at every corner | 10 %, 20 %, 2 points |
 
 A miss past the limit fails unless it is listed in `design/accepted_misses.toml`, and a listed miss that no longer happens fails too. Every listed miss also stands in `signoff/pending`.
