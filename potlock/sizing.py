@@ -244,15 +244,15 @@ def predictions(result, table):
             "in_peak_v": round(receiver.startup_peak(), 3),
             "supply_current_ua": round(receiver.supply_current(state) * 1e6, 1),
             "jitter_ps": round(receiver.jitter(state) * 1e12, 4),
-            "slope_dark_v_per_ns": round(FUNCTIONS_SLOPE(receiver, state, lit=False) * 1e-9, 3),
-            "slope_lit_v_per_ns": round(FUNCTIONS_SLOPE(receiver, state, lit=True) * 1e-9, 3),
+            "slope_dark_v_per_ns": round(rising_slope(receiver, state, lit=False) * 1e-9, 3),
+            "slope_lit_v_per_ns": round(rising_slope(receiver, state, lit=True) * 1e-9, 3),
             "capacitance_in_ff": round(receiver.c_in * 1e15, 2),
             "trip_point_v": round(receiver.vm, 4),
         }
     return figures
 
 
-def FUNCTIONS_SLOPE(receiver, state, lit):
+def rising_slope(receiver, state, lit):
     photo = state["photo_at_rise"] if lit else 0.0
     return float(model.FUNCTIONS["slope_rise"](state["i_pre"], photo, receiver.c_in))
 
