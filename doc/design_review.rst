@@ -172,7 +172,7 @@ Findings
        directly and the loop acts on the precharge alone ("Tuning of the third
        stage"). The model carries the balance and both margins and predicts
        the code and ``vauto`` for each corner.
-     - Partly. The committed view places the five corners at codes 9 to 49,
+     - Partly. The committed view places the five corners at codes 9 to 47,
        and the period-model sweep shows the code moving the dark ring at
        every corner. The margins are compared with schematic lock runs by the
        tool-accuracy test. The lock and charge benches are not built yet.
@@ -250,9 +250,9 @@ cannot be held at the charge bench's lowest steps (S3).
      - Both margins are held at 10 fC only. The lower steps are
        characterisation.
      - Done in the sizing, which holds the margins at 10 fC and prints the
-       first margin at 5, 2.5 and 1.25 fC where the model finds lock. The
-       committed view finds none below 10 fC (its least charge is 6.8 fC to
-       8.9 fC).
+       first margin at 5, 2.5 and 1.25 fC where the model finds lock. At the
+       committed codes it finds no lock at 5 fC or below, as its least charge
+       is 7.0 fC to 8.9 fC.
    * - S4. A delay-line fallback cannot tell divide-by-two from lock over the
        corners.
      - The loop's delays spread 1.9 times from ff 1.26 V to ss 1.14 V, while
@@ -360,7 +360,7 @@ is fixed in this sizing, and each stands in ``signoff/pending``.
      - In the stand-in at ff and 1.26 V, 6, 7 and 8 units gave 1.25 GHz,
        1.72 GHz and 2.08 GHz. An offset of the reference diode moves every
        unit together, and the loop no longer cancels it. Our sizing predicts
-       0.44 GHz for one unit at ff 1.26 V, with only codes 9 and 10 in the
+       0.43 GHz for one unit at ff 1.26 V, with only codes 9 and 10 in the
        band.
      - High
      - Finer steps at the fast corners, for example a range bit that scales
