@@ -323,8 +323,8 @@ cannot be held at the charge bench's lowest steps (S3).
      - The band's upper edge is a constraint of its own.
      - Done in the sizing. The free-running bench is not built yet.
    * - S13. The band does not give sensitivity at ff.
-     - By hand, a 2.0 GHz ring at ff locks down to 4.3 fC and a 0.86 GHz ring
-       to 1.8 fC.
+     - The review's hand model of the ring at ff puts the least charge of a
+       2.0 GHz ring at 4.3 fC and of a 0.86 GHz ring at 1.8 fC.
      - Medium
      - The sizing predicts the least charge per corner, and the charge bench
        is held to that prediction.
