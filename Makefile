@@ -2,14 +2,14 @@ PYTHON ?= python3
 VIEW := design/clock_receiver.json
 
 # cells with a netlist, and those drawn so far
-LEAVES := inverter precharge dac_unit dac_dummy reset_stack bias charge_pump vauto_cap
-DRAWN := inverter precharge dac_unit dac_dummy reset_stack
+LEAVES := inverter precharge front_end dac_unit dac_dummy reset_stack bias charge_pump vauto_cap
+DRAWN := inverter precharge front_end dac_unit dac_dummy reset_stack bias charge_pump vauto_cap clock_receiver
 
-NETLISTER := potlock/netlist.py potlock/design.py
+NETLISTER := potlock/netlist.py potlock/design.py potlock/layout/blocks.py
 TILER := $(wildcard potlock/layout/*.py) potlock/design.py
 
 SPICE := $(LEAVES:%=build/spice/%.spice) build/spice/clock_receiver.spice
-GDS := $(DRAWN:%=build/gds/%.gds) build/gds/clock_receiver.gds
+GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all build spice gds signoff test setup clean
 
@@ -44,15 +44,12 @@ build/gds/%.gds: $(VIEW) $(TILER)
 	@mkdir -p $(@D)
 	$(PYTHON) -m potlock.layout $* $@
 
-build/gds/clock_receiver.gds: $(DRAWN:%=build/gds/%.gds)
-	$(PYTHON) -m potlock.layout.merge $@ $^
-
 signoff: build
 	signoff run signoff/clock_receiver.toml
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -t .
-	$(MAKE) accuracy pump-check
+	$(MAKE) accuracy pump-check guard-ring-check antenna
 
 # the equation model against ngspice runs of the schematic
 .PHONY: accuracy
@@ -66,3 +63,13 @@ pump-check: build/spice/bias.spice build/spice/charge_pump.spice build/spice/vau
 
 clean:
 	rm -rf build
+
+# the kit's antenna rules, which signoff does not run
+.PHONY: antenna
+antenna: build/gds/clock_receiver.gds
+	$(PYTHON) -m potlock.checks.antenna $< clock_receiver --folder build/antenna
+
+# the p+ guard ring on vss around every device terminal on in
+.PHONY: guard-ring-check
+guard-ring-check: build/gds/clock_receiver.gds
+	$(PYTHON) -m potlock.checks.guard_ring $< --cell clock_receiver

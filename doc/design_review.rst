@@ -281,7 +281,13 @@ cannot be held at the charge bench's lowest steps (S3).
      - Low
      - A ``front_end`` cell inside the ring, the named nets on Metal2 or
        above, and a check that fails on any other net over the ring.
-     - Not built yet. Comes with the top cell and the guard-ring check.
+     - Built. ``front_end`` holds INV1, the precharge and the reset NMOS in
+       one ring, and ``n1``, ``reset``, ``vauto`` and ``vdd`` leave it on
+       Metal2, ``tail`` on Metal3. The guard-ring check
+       (``python -m potlock.checks.guard_ring``, run by ``make test``) and
+       its tests in ``tests/test_guard_ring.py`` cover the crossings, and the
+       fault ``guard_ring_removed`` in signoff's faults check shows that the
+       check fails on a macro without the ring.
    * - S8. A deck that sets its own seed makes all mismatch samples alike.
      - A seed option after signoff's header overrides the sample's seed.
      - Low

@@ -12,8 +12,8 @@ MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 DEVICES = {
     "inverter": {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"},
     "precharge": {"switch": "sg13_lv_pmos", "source": "sg13_lv_pmos"},
+    "front_end": {"reset": "sg13_lv_nmos"},
     "dac_unit": {"switch": "sg13_lv_nmos", "source": "sg13_lv_nmos"},
-    "reset_stack": {"reset": "sg13_lv_nmos"},
     "bias": {"load": "sg13_lv_pmos", "ndiode": "sg13_lv_nmos", "nmirror": "sg13_lv_nmos", "pdiode": "sg13_lv_pmos"},
     "charge_pump": {"psource": "sg13_lv_pmos", "pswitch": "sg13_lv_pmos", "nswitch": "sg13_lv_nmos",
                     "nsource": "sg13_lv_nmos"},
@@ -114,7 +114,9 @@ class Design:
                     raise DesignError(f"{source}: {cell}.{name} is missing")
                 self.devices[cell, name] = _device(entry[name], model, f"{source}: {cell}.{name}")
 
-        stack = cells["reset_stack"]
+        stack = cells.get("reset_stack")
+        if not isinstance(stack, dict):
+            raise DesignError(f"{source}: reset_stack is not a table")
         weights = stack.get("weights")
         if not isinstance(weights, list) or len(weights) != DAC_BRANCHES:
             raise DesignError(f"{source}: reset_stack.weights must list {DAC_BRANCHES} branch weights")

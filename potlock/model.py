@@ -239,15 +239,15 @@ class Receiver:
         miller = 2 * (overlap("inverter", "n") + overlap("inverter", "p"))
 
         self.c_in = (PHOTODIODE_F + WIRE_IN_F + inverter_gate + miller
-                     + junction("precharge", "source") + junction("reset_stack", "reset"))
+                     + junction("precharge", "source") + junction("front_end", "reset"))
         self.c_n1 = inverter_drain + inverter_gate + miller
-        self.c_reset = inverter_drain + inverter_gate + gate("precharge", "switch") + gate("reset_stack", "reset")
+        self.c_reset = inverter_drain + inverter_gate + gate("precharge", "switch") + gate("front_end", "reset")
         self.c_out_b = inverter_drain + inverter_gate + gate("charge_pump", "pswitch") + gate("charge_pump", "nswitch")
         self.c_out = inverter_drain + OUT_LOAD_F
         units = sum(self.weights)
-        self.c_tail = junction("reset_stack", "reset") + units * junction("dac_unit", "switch") + WIRE_IN_F
+        self.c_tail = junction("front_end", "reset") + units * junction("dac_unit", "switch") + WIRE_IN_F
         # the reset device's conductance while its gate is still rising, a third of the way above threshold
-        reset = self.device("reset_stack", "reset")
+        reset = self.device("front_end", "reset")
         threshold = float(table.data("n", reset.l)["vth"])
         drive = threshold + (self.vdd - threshold) / 3
         self.g_reset = float(table.current("n", reset.w, reset.l, drive, 0.05)
@@ -300,7 +300,7 @@ class Receiver:
 
         # reset at half the supply, then where the precharge switch turns off (rising) or the reset device (falling)
         switch = self.device("precharge", "switch")
-        reset_device = self.device("reset_stack", "reset")
+        reset_device = self.device("front_end", "reset")
         levels = [np.full(slopes.shape, vdd / 2),
                   np.where(rising, vdd - float(table.data("p", switch.l)["vth"]),
                            float(table.data("n", reset_device.l)["vth"]))]
@@ -401,8 +401,8 @@ class Receiver:
         vdd = self.vdd
         units, v_in = np.broadcast_arrays(np.asarray(units, dtype=float), np.asarray(v_in, dtype=float))
         tail = bisect(lambda v: units * self.unit(v)
-                      - self.current("reset_stack", "reset", vdd - v, v_in - v), np.zeros_like(units), v_in)
-        return self.current("reset_stack", "reset", vdd - tail, v_in - tail)
+                      - self.current("front_end", "reset", vdd - v, v_in - v), np.zeros_like(units), v_in)
+        return self.current("front_end", "reset", vdd - tail, v_in - tail)
 
     def _grids(self):
         self.vauto_grid = np.linspace(0.0, self.vdd, int(round(self.vdd / 0.01)) + 1)

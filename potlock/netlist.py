@@ -11,9 +11,10 @@ CODES = [f"code{bit}" for bit in range(design.DAC_BRANCHES)]
 PORTS = {
     "inverter": ["in", "out", "vdd", "vss"],
     "precharge": ["in", "reset", "vauto", "vdd"],
+    "front_end": ["in", "n1", "reset", "vauto", "tail", "vdd", "vss"],
     "dac_unit": ["top", "code", "bias", "vss"],
     "dac_dummy": ["vss"],
-    "reset_stack": ["in", "reset", *CODES, "nbias", "vss"],
+    "reset_stack": ["tail", *CODES, "nbias", "vss"],
     "bias": ["nbias", "pbias", "vdd", "vss"],
     "charge_pump": ["out_b", "nbias", "pbias", "vauto", "vdd", "vss"],
     "vauto_cap": ["vauto", "vss"],
@@ -43,6 +44,12 @@ def precharge(view):
             mos("source", "in", "vauto", "mid", "vdd", view.device("precharge", "source"))]
 
 
+def front_end(view):
+    return ["Xinv1 in n1 vdd vss inverter",
+            "Xprecharge in reset vauto vdd precharge",
+            mos("reset", "in", "reset", "tail", "vss", view.device("front_end", "reset"))]
+
+
 def dac_unit(view):
     return [mos("switch", "top", "code", "mid", "vss", view.device("dac_unit", "switch")),
             mos("source", "mid", "bias", "vss", "vss", view.device("dac_unit", "source"))]
@@ -54,7 +61,7 @@ def dac_dummy(view):
 
 
 def reset_stack(view):
-    lines = [mos("reset", "in", "reset", "tail", "vss", view.device("reset_stack", "reset"))]
+    lines = []
     for bit, weight in enumerate(view.weights):
         for unit in range(weight):
             lines.append(f"Xbit{bit}_{unit} tail code{bit} nbias vss dac_unit")
@@ -85,14 +92,18 @@ def charge_pump(view):
 
 
 def vauto_cap(view):
-    return [mos("cap", "vss", "vauto", "vss", "vss", view.device("vauto_cap", "cap"))]
+    # one line a finger, as the tiler draws them
+    from .layout.blocks import fingers
+
+    cap = view.device("vauto_cap", "cap")
+    return [mos(f"cap{index}", "vss", "vauto", "vss", "vss", design.Device(cap.model, width / 1000, cap.l))
+            for index, width in enumerate(fingers(cap.w_nm))]
 
 
 def clock_receiver(view):
-    return ["Xinv1 in n1 vdd vss inverter",
+    return ["Xfront_end in n1 reset vauto tail vdd vss front_end",
             "Xinv2 n1 reset vdd vss inverter",
-            "Xprecharge in reset vauto vdd precharge",
-            f"Xreset_stack in reset {' '.join(CODES)} nbias vss reset_stack",
+            f"Xreset_stack tail {' '.join(CODES)} nbias vss reset_stack",
             "Xinv3 reset out_b vdd vss inverter",
             "Xinv4 out_b out vdd vss inverter",
             "Xbias nbias pbias vdd vss bias",

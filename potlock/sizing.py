@@ -76,9 +76,9 @@ def view_data(precharge_width, reference_width, inverter_p, capacitor_width):
         "inverter": {"n": device(n, *INVERTER_N), "p": device(p, inverter_p, INVERTER_N[1])},
         "precharge": {"switch": device(p, precharge_width, SWITCH_LENGTH),
                       "source": device(p, precharge_width, PRECHARGE_LENGTH)},
+        "front_end": {"reset": device(n, *RESET)},
         "dac_unit": {"switch": device(n, unit_w, SWITCH_LENGTH), "source": device(n, unit_w, unit_l)},
-        "reset_stack": {"reset": device(n, *RESET), "weights": list(design.WEIGHTS),
-                        "units_per_row": design.UNITS_PER_ROW},
+        "reset_stack": {"weights": list(design.WEIGHTS), "units_per_row": design.UNITS_PER_ROW},
         # the reference diode matches a unit, so every unit carries the reference current
         "bias": {"load": device(p, reference_width, REFERENCE_LENGTH), "ndiode": device(n, unit_w, unit_l),
                  "nmirror": device(n, *NMOS_MIRROR), "pdiode": device(p, *PMOS_MIRROR)},

@@ -11,7 +11,7 @@ import klayout.db as kdb
 
 from potlock import design, netlist
 from potlock.layout import __main__ as drawing
-from potlock.layout import cells, merge, tech
+from potlock.layout import cells, tech
 from potlock.layout.mos import DOWN, UP, Stack
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,6 +97,10 @@ class Devices(unittest.TestCase):
         self.assertEqual(shapes[0], kdb.Box(-440, -310, 1310, 1440))
 
 
+# inner nets of the macro that benches probe, and tail, which the guard-ring check must see named
+PROBED = {"n1", "reset", "out_b", "vauto", "tail"}
+
+
 def labels(layout, cell_name):
     cell = layout.cell(cell_name)
     found = set()
@@ -115,7 +119,34 @@ class Cells(unittest.TestCase):
 
     def test_labels_are_the_netlist_ports(self):
         for cell, layout in self.layouts.items():
-            self.assertEqual(labels(layout, cell), set(netlist.PORTS[cell]), cell)
+            inner = PROBED if cell == "clock_receiver" else set()
+            self.assertEqual(labels(layout, cell), set(netlist.PORTS[cell]) | inner, cell)
+
+    def test_macro_pins_on_its_edge(self):
+        layout = self.layouts["clock_receiver"]
+        top = layout.cell("clock_receiver")
+        edge = top.bbox()
+        pins = {}
+        for metal in ("Metal2", "Metal3"):
+            index = layout.layer(*tech.layer(f"{metal}.pin"))
+            texts = [shape for shape in top.shapes(layout.layer(*tech.layer(f"{metal}.text"))).each()]
+            for shape in top.shapes(index).each():
+                box = shape.bbox()
+                for text in texts:
+                    if box.contains(text.text_pos):
+                        pins.setdefault(text.text_string, []).append(box)
+        for port in netlist.PORTS["clock_receiver"]:
+            self.assertIn(port, pins)
+            touching = [box for box in pins[port] if box.left == edge.left or box.right == edge.right
+                        or box.bottom == edge.bottom or box.top == edge.top]
+            self.assertTrue(touching, f"{port} has no pin on the macro's edge")
+
+    def test_reset_device_moved_to_the_front_end(self):
+        for cell, gates in (("reset_stack", 80), ("front_end", 5)):
+            layout = self.layouts[cell]
+            poly = kdb.Region(layout.cell(cell).begin_shapes_rec(layout.layer(*tech.layer("GatPoly.drawing"))))
+            diffusion = kdb.Region(layout.cell(cell).begin_shapes_rec(layout.layer(*tech.layer("Activ.drawing"))))
+            self.assertEqual(len(list((poly & diffusion).merged().each())), gates, cell)
 
     def test_on_drawing_grid(self):
         for cell, layout in self.layouts.items():
@@ -155,7 +186,7 @@ class Cells(unittest.TestCase):
 
     def test_unknown_cell_refused(self):
         with self.assertRaises(KeyError):
-            drawing.draw("bias", self.view)
+            drawing.draw("nocell", self.view)
 
 
 class CommandLine(unittest.TestCase):
@@ -168,28 +199,6 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.returncode, 1)
         self.assertIn("potlock.layout:", result.stderr)
         self.assertNotIn("Traceback", result.stderr)
-
-
-class Merge(unittest.TestCase):
-    def test_subcells_once(self):
-        view = design.load()
-        with tempfile.TemporaryDirectory() as folder:
-            paths = []
-            for cell in ("dac_unit", "reset_stack"):
-                path = Path(folder) / f"{cell}.gds"
-                drawing.draw(cell, view).write(str(path))
-                paths.append(str(path))
-            merged = Path(folder) / "merged.gds"
-            merge.merge(str(merged), paths)
-            layout = kdb.Layout()
-            layout.read(str(merged))
-            single = kdb.Layout()
-            single.read(paths[0])
-        names = [cell.name for cell in layout.each_cell()]
-        self.assertEqual(sorted(names), ["dac_dummy", "dac_unit", "reset_stack"])
-        shapes = sum(layout.cell("dac_unit").shapes(index).size() for index in layout.layer_indexes())
-        alone = sum(single.cell("dac_unit").shapes(index).size() for index in single.layer_indexes())
-        self.assertEqual(shapes, alone)
 
 
 if __name__ == "__main__":

@@ -22,6 +22,17 @@ def instances(cell, view=None):
     return cards(netlist.netlist(cell, view or design.load()))
 
 
+def receiver_instances():
+    """Instance lines of clock_receiver with front_end opened, on the macro's net names."""
+    _, lines = instances("clock_receiver")
+    front = next(words for words in lines if words[-1] == "front_end")
+    names = dict(zip(netlist.PORTS["front_end"], front[1:-1]))
+    _, inner = instances("front_end")
+    opened = [[words[0]] + [names.get(net, f"front_end.{net}") for net in words[1:-1]] + [words[-1]]
+              for words in inner]
+    return [words for words in lines if words is not front] + opened
+
+
 class Cells(unittest.TestCase):
     def test_every_cell_has_its_ports(self):
         for cell in netlist.CELLS:
@@ -68,14 +79,14 @@ class Loop(unittest.TestCase):
         self.assertEqual(gates["Xnsource"], "nbias")
 
     def test_out_b_is_the_third_inverter(self):
-        _, lines = instances("clock_receiver")
+        lines = receiver_instances()
         inverters = {words[1]: words[2] for words in lines if words[-1] == "inverter"}
         self.assertEqual(inverters, {"in": "n1", "n1": "reset", "reset": "out_b", "out_b": "out"})
         pump = next(words for words in lines if words[-1] == "charge_pump")
         self.assertEqual(pump[1:1 + len(netlist.PORTS["charge_pump"])][0], "out_b")
 
     def test_vauto_drives_the_precharge_and_nbias_the_dac(self):
-        _, lines = instances("clock_receiver")
+        lines = receiver_instances()
         for cell, port, net in (("precharge", "vauto", "vauto"), ("charge_pump", "vauto", "vauto"),
                                 ("vauto_cap", "vauto", "vauto"), ("reset_stack", "nbias", "nbias"),
                                 ("bias", "nbias", "nbias")):

@@ -4,17 +4,19 @@ import argparse
 import sys
 
 from .. import design
-from . import cells, tech
+from . import blocks, cells, macro, tech
 from .canvas import new_layout
 
-DRAWN = ["inverter", "precharge", "dac_unit", "dac_dummy", "reset_stack"]
+DRAWN = ["inverter", "precharge", "front_end", "dac_unit", "dac_dummy", "reset_stack", "bias", "charge_pump",
+         "vauto_cap", "clock_receiver"]
 
 
 def draw(cell, view):
     if cell not in DRAWN:
         raise KeyError(f"no drawing for cell {cell}; drawn cells are {', '.join(DRAWN)}")
     layout = new_layout()
-    getattr(cells, cell)(layout, view)
+    module = blocks if cell in blocks.CELLS else macro if cell == "clock_receiver" else cells
+    getattr(module, cell)(layout, view)
     return layout
 
 

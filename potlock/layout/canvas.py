@@ -35,9 +35,16 @@ class Canvas:
         self.ports.setdefault(net, box)
         return box
 
-    def place(self, child, x, y, mirror=False):
-        trans = kdb.Trans(kdb.Trans.M0 if mirror else kdb.Trans.R0, x, y)
+    def place(self, child, x, y, mirror=False, turn=None):
+        """Place a child cell; mirror flips it about the x axis, turn gives any other kdb.Trans code."""
+        code = turn if turn is not None else (kdb.Trans.M0 if mirror else kdb.Trans.R0)
+        trans = kdb.Trans(code, x, y)
         self.cell.insert(kdb.CellInstArray(child.cell_index(), trans))
+        return trans
+
+    def extent(self, name):
+        """Bounding box of one layer's shapes in this cell and below."""
+        return self.cell.bbox(self.index(name))
 
     def bbox(self):
         return self.cell.bbox()

@@ -2,12 +2,22 @@
 
 import klayout.db as kdb
 
-from . import tech
+from . import ring, tech
 from .canvas import Canvas
-from .mos import DOWN, STUB, UP, Stack, device_clearance, snap_up, tap, tap_height
+from .mos import DOWN, GRID, STUB, UP, Stack, device_clearance, snap_up, tap, tap_height
 
 # from a cell's edge to its diffusion; half of it is more than Act.b / 2
 MARGIN = 120
+
+_drawn = {}
+
+
+def once(layout, view, draw):
+    """A subcell drawn once a layout, with the canvas that keeps its ports."""
+    key = (id(layout), draw.__name__)
+    if key not in _drawn or _drawn[key].layout is not layout:
+        _drawn[key] = draw(layout, view)
+    return _drawn[key]
 
 
 def nwell(canvas, boxes):
@@ -188,7 +198,7 @@ def dac_rows(view):
 
 
 def reset_stack(layout, view):
-    unit, dummy = dac_unit(layout, view), dac_dummy(layout, view)
+    unit, dummy = once(layout, view, dac_unit), once(layout, view, dac_dummy)
     geometry = dac_geometry(view)
     pitch = geometry.width
     canvas = Canvas(layout, "reset_stack")
@@ -225,28 +235,159 @@ def reset_stack(layout, view):
             channel.track(net, tracks[net], right[net] + tech.rule("Vn.c1"))
         y = snap_up(max(tracks.values()) + via_top + tech.rule("M1.b"))
 
-    # reset device above the array, drain on in, source on the tail spine
-    reset = view.device("reset_stack", "reset")
-    stack = Stack("n", reset.w_nm, [reset.l_nm], [UP, UP])
-    width = MARGIN + stack.length + MARGIN
-    tap(canvas, "n", 0, width, y)
-    rails.append((y, width))
-    device_y = y + tap_height() + device_clearance("n")
-    terms = stack.draw(canvas, MARGIN, device_y)
-    top = stub_top(stack, device_y, reset.w_nm)
-    source, drain = terms["regions"]
-    gate = terms["gates"][0]
-    tail_track = snap_up(top + tech.rule("M1.b"))
-    canvas.box("Metal1.drawing", source.left, source.bottom, source.right, gate.bottom)
-    tail_right = channel.connect(kdb.Box(source.left, source.bottom, source.right, source.top), 0, 0, tail_track)
-    channel.track("tail", tail_track, tail_right + tech.rule("Vn.c1"))
-    canvas.pin("Metal1", "in", drain.left, drain.bottom, drain.right, top)
-    canvas.pin("Metal1", "reset", gate.left, gate.bottom, gate.right, top)
-
     # vss: every rail out to one Metal1 spine
     vss_left = vss_right - tap_height()
     for rail_y, rail_right in rails:
         canvas.box("Metal1.drawing", vss_left, rail_y, 0, rail_y + tap_height())
     canvas.pin("Metal1", "vss", vss_left, rails[0][0], vss_right, rails[-1][0] + tap_height())
-    channel.draw_spines(set(codes) | {"nbias"})
+    channel.draw_spines(set(codes) | {"nbias", "tail"})
     return canvas
+
+
+class Vias:
+    """Via stacks and Metal2/Metal3 wires of one canvas, centred on given points."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.width = tech.rule("Mn.a")
+        self.size = tech.rule("V1.a")
+
+    def via(self, lower, x, y, lower_along="y", upper_along="x"):
+        """A via from Metal<lower> up at centre (x, y); each landing has its endcaps along the axis named."""
+        half = self.size // 2
+        cut = "Via1" if lower == 1 else f"Via{lower}"
+        self.canvas.box(f"{cut}.drawing", x - half, y - half, x + half, y + half)
+        for metal, along in ((lower, lower_along), (lower + 1, upper_along)):
+            if metal == 1:
+                side, endcap = (STUB - self.size) // 2, tech.rule("V1.c1")
+            else:
+                side, endcap = (self.width - self.size) // 2, tech.rule("Vn.c1")
+            grow_x, grow_y = (endcap, side) if along == "x" else (side, endcap)
+            self.canvas.box(f"Metal{metal}.drawing", x - half - grow_x, y - half - grow_y,
+                            x + half + grow_x, y + half + grow_y)
+
+    def wire(self, metal, x1, y1, x2, y2):
+        """A straight wire of the least width between two via centres."""
+        half = self.width // 2
+        return self.canvas.box(f"Metal{metal}.drawing", min(x1, x2) - half, min(y1, y2) - half,
+                               max(x1, x2) + half, max(y1, y2) + half)
+
+
+def front_end(layout, view):
+    """INV1, the precharge cell and the reset NMOS, every terminal on in, inside one guard ring."""
+    inv, pre = once(layout, view, inverter), once(layout, view, precharge)
+    canvas = Canvas(layout, "front_end")
+    vias = Vias(canvas)
+    inv_width, pre_width = inv.ports["vss"].right, pre.ports["vdd"].right
+    rail_top = inv.ports["vdd"].top
+    if inv.ports["vdd"].height() != pre.ports["vdd"].height():
+        raise ValueError("the inverter's and the precharge's vdd rails must be equally high to be shared")
+
+    # INV1 turned so that its input faces the precharge; the precharge upside down, rail on INV1's vdd rail
+    inv_trans = canvas.place(inv.cell, inv_width, 0, turn=kdb.Trans.M90)
+    inv_well = inv.extent("NWell.drawing").transformed(inv_trans)
+    pre_well = pre.extent("NWell.drawing")
+    inv_implant = inv.extent("pSD.drawing").transformed(inv_trans)
+    nmos_right = inv_width - MARGIN
+    pre_x = snap_up(max(nmos_right + tech.rule("NW.d") - pre_well.left, inv_width + tech.rule("NW.f") - pre_well.left,
+                        inv_implant.right + tech.rule("pSD.b") - pre.extent("pSD.drawing").left))
+    pre_trans = canvas.place(pre.cell, pre_x, rail_top, mirror=True)
+    pre_well = pre_well.transformed(pre_trans)
+
+    # one NWell across the gap, and the vdd rail through it
+    if pre_well.left > inv_well.right:
+        canvas.box("NWell.drawing", inv_well.right, inv_well.bottom, pre_well.left, inv_well.top)
+    rail = inv.ports["vdd"].transformed(inv_trans)
+    canvas.box("Metal1.drawing", rail.right, rail.bottom, pre_x, rail.top)
+
+    # in: INV1's gate pad straight across to the precharge's in stub
+    gate_pin = inv.ports["in"].transformed(inv_trans)
+    node = pre.ports["in"].transformed(pre_trans)
+    if not node.bottom <= gate_pin.bottom and gate_pin.top <= node.top:
+        raise ValueError("INV1's gate pad does not meet the precharge's in stub")
+    canvas.box("Metal1.drawing", gate_pin.left, gate_pin.bottom, node.right, gate_pin.top)
+
+    # tracks below the precharge: vauto on its stub's end, reset lower, tail and in lower still
+    stub_end = node.bottom
+    half = vias.size // 2
+    vauto_y = stub_end + tech.rule("V1.c1") + half
+    reset_y = vauto_y - snap_up(vias.size + 2 * tech.rule("V1.c1") + tech.rule("M1.b"))
+    tail_y = reset_y - snap_up(vias.size + 2 * tech.rule("V1.c1") + tech.rule("M1.b"))
+    vauto_stub = pre.ports["vauto"].transformed(pre_trans)
+    reset_stub = pre.ports["reset"].transformed(pre_trans)
+
+    # reset NMOS under the precharge, its drain under the in stub
+    reset = view.device("front_end", "reset")
+    stack = Stack("n", reset.w_nm, [reset.l_nm], [UP, UP])
+    pad_top = stack.pad_extent() - tech.rule("Cnt.d") + tech.rule("M1.c1")
+    device_y = tail_y - half - tech.rule("V1.c1") - tech.rule("M1.b") - reset.w_nm - pad_top
+    tap_y = device_y - device_clearance("n") - tap_height()
+    device_x = pre_x + MARGIN
+    tap_left = 0
+    tap_right = device_x + stack.length + MARGIN
+    terms = stack.draw(canvas, device_x, device_y)
+    drain, source = terms["regions"]
+    gate = terms["gates"][0]
+    tap(canvas, "n", tap_left, tap_right, tap_y)
+    canvas.box("Metal1.drawing", drain.left, drain.bottom, drain.right, stub_end)
+    if abs((drain.left + drain.right) - (node.left + node.right)) > 2 * GRID:
+        raise ValueError("the reset NMOS's drain does not lie under the precharge's in stub")
+
+    # stubs to their tracks
+    reset_x = (reset_stub.left + reset_stub.right) // 2
+    gate_x = (gate.left + gate.right) // 2
+    source_x = (source.left + source.right) // 2
+    node_x = (node.left + node.right) // 2
+    canvas.box("Metal1.drawing", reset_stub.left, reset_y - half - tech.rule("V1.c1"), reset_stub.right, stub_end)
+    canvas.box("Metal1.drawing", gate.left, gate.bottom, gate.right, reset_y + half + tech.rule("V1.c1"))
+    canvas.box("Metal1.drawing", source.left, source.bottom, source.right, tail_y + half + tech.rule("V1.c1"))
+    vias.via(1, (vauto_stub.left + vauto_stub.right) // 2, vauto_y)
+    vias.via(1, reset_x, reset_y)
+    vias.via(1, gate_x, reset_y)
+    vias.via(1, node_x, tail_y)
+
+    # tail's Metal2 pad between its two vias, hung below so that it clears the reset track by Mn.b
+    vias.via(1, source_x, tail_y)
+    vias.via(2, source_x, tail_y, lower_along="x", upper_along="y")
+    pad = snap_up(-(-tech.area_rule("Mn.d") // (vias.size + 2 * tech.rule("Vn.c1"))))
+    canvas.box("Metal2.drawing", source_x - half - tech.rule("Vn.c1"), tail_y + half + tech.rule("Vn.c") - pad,
+               source_x + half + tech.rule("Vn.c1"), tail_y + half + tech.rule("Vn.c"))
+
+    # ring around all of it, INV1's vss rail and the tap joined to its left side
+    contents = canvas.bbox()
+    clear = ring.clearance()
+    inside = (contents.left - clear, contents.bottom - clear, contents.right + clear, contents.top + clear)
+    guard = ring.guard_ring(layout, *inside)
+    canvas.place(guard.cell, 0, 0)
+    band = ring.width()
+    outer = kdb.Box(inside[0] - band, inside[1] - band, inside[2] + band, inside[3] + band)
+    vss_rail = inv.ports["vss"].transformed(inv_trans)
+    canvas.box("Metal1.drawing", inside[0], vss_rail.bottom, vss_rail.left, vss_rail.top)
+    canvas.box("Metal1.drawing", inside[0], tap_y, tap_left, tap_y + tap_height())
+
+    # exits: in to the left, vauto and reset to the right, n1 and vdd up, tail down on Metal3
+    reach = snap_up(band + 2 * tech.rule("Mn.b"))
+    left, right = outer.left - reach, outer.right + reach
+    top, bottom = outer.top + reach, outer.bottom - reach
+    out = inv.ports["out"].transformed(inv_trans)
+    out_x, out_y = (out.left + out.right) // 2, out.top - half - tech.rule("V1.c1")
+    vias.via(1, out_x, out_y)
+    vdd_x = pre_x + pre_width - MARGIN - tech.rule("Mn.a")
+    vdd_y = (rail.bottom + rail.top) // 2
+    vias.via(1, vdd_x, vdd_y)
+    exits = [("in", 2, node_x, tail_y, left, tail_y), ("vauto", 2, (vauto_stub.left + vauto_stub.right) // 2,
+                                                      vauto_y, right, vauto_y),
+             ("reset", 2, min(gate_x, reset_x), reset_y, right, reset_y), ("n1", 2, out_x, out_y, out_x, top),
+             ("vdd", 2, vdd_x, vdd_y, vdd_x, top), ("tail", 3, source_x, tail_y, source_x, bottom)]
+    for net, metal, x1, y1, x2, y2 in exits:
+        wire = vias.wire(metal, x1, y1, x2, y2)
+        canvas.pin(f"Metal{metal}", net, *edge_pin(wire, x2, y2, vias.width))
+    canvas.pin("Metal1", "vss", outer.left, outer.bottom, outer.right, inside[1])
+    canvas.outer = outer
+    return canvas
+
+
+def edge_pin(wire, x, y, width):
+    """The last square of a wire, at its end point (x, y)."""
+    half = width // 2
+    return (max(wire.left, x - half), max(wire.bottom, y - half), min(wire.right, x + half), min(wire.top, y + half))

@@ -12,14 +12,17 @@ The DAC's unit sources mirror the bias reference, and `vauto` tunes the precharg
 |---|---|---|---|
 | inverter | yes | yes | one inverter, used for INV1 to INV4 |
 | precharge | yes | yes | PMOS switch on `reset` over the PMOS source on `vauto` |
-| dac_unit | yes | yes | NMOS switch on a code bit over one unit source on `vauto` |
+| front_end | yes | yes | INV1, the precharge cell and the reset NMOS inside one guard ring, so that every device terminal on `in` is in it |
+| dac_unit | yes | yes | NMOS switch on a code bit over one unit source on `nbias` |
 | dac_dummy | yes | yes | the unit's geometry with every terminal on `vss` |
-| reset_stack | yes | yes | reset NMOS over the DAC, weights 1, 1, 2, 4, 8 and 16, tiled from dac_unit with a dummy at each row end; the units' gates are on `nbias` |
-| bias | yes | not yet | reference and mirrors for the pump and the DAC |
-| charge_pump | yes | not yet | pump sources and switches, switched by `out_b`, each switch at its rail |
-| vauto_cap | yes | not yet | NMOS gate capacitor on `vauto` |
-| guard_ring | no | not yet | p+ ring on `vss` around `in` |
-| clock_receiver | yes | not yet | the macro |
+| reset_stack | yes | yes | the DAC below the reset NMOS's source `tail`, weights 1, 1, 2, 4, 8 and 16, tiled from dac_unit with a dummy at each row end |
+| bias | yes | yes | reference and mirrors for the pump and the DAC |
+| charge_pump | yes | yes | pump sources and switches, switched by `out_b`, each switch at its rail |
+| vauto_cap | yes | yes | NMOS gate capacitor on `vauto`, drawn and netlisted as three fingers |
+| guard_ring | no | yes | p+ ring on `vss`, drawn around the front end; it has no devices and so no netlist of its own |
+| clock_receiver | yes | yes | the macro, placed and routed by `potlock/layout/macro.py` |
+
+The macro's ports are `in`, `out`, `code0` to `code5`, `vdd` and `vss`, each with a pin on the macro's edge. The inner nets `n1`, `reset`, `out_b` and `vauto` carry labels in the top cell, so that benches can probe them on the extracted netlist.
 
 ## Running it
 
@@ -28,7 +31,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic 
 | command | what it does |
 |---|---|
 | `make` | builds every netlist into `build/spice/` and every GDS into `build/gds/`, then runs `signoff run signoff/clock_receiver.toml` |
-| `make test` | builds the same views, runs the unit tests, then the model's comparison with ngspice (`make accuracy`) and the charge pump's checks (`make pump-check`) |
+| `make test` | builds the same views, runs the unit tests, then the model's comparison with ngspice (`make accuracy`), the charge pump's checks (`make pump-check`), the guard-ring check (`make guard-ring-check`) and the kit's antenna rules on the macro (`make antenna`) |
 
 `bash .ci/run` is the CI job. It installs what is missing, runs both commands from a clean build, prints `signoff/pending` and fails when sign-off says FAIL or ERROR.
 
@@ -40,7 +43,7 @@ The project needs the tool `signoff`, and `signoff run` is its sign-off. It runs
 
 | package | use |
 |---|---|
-| klayout (klayout.db) | layer table, drawing and merging of the GDS |
+| klayout (klayout.db) | layer table, drawing of the GDS, the guard-ring check |
 | numpy | the model's arithmetic and the device table's interpolation |
 | scipy | the model's root finding |
 | sympy | the model's equations |
@@ -57,11 +60,20 @@ The project needs the tool `signoff`, and `signoff run` is its sign-off. It runs
 
 A miss past the limit fails unless it is listed in `design/accepted_misses.toml`, and a listed miss that no longer happens fails too. Every listed miss also stands in `signoff/pending`.
 
+## Checks of the layout
+
+signoff runs DRC, LVS and extraction on every cell. Two checks of our own cover what it leaves out.
+
+| command | what it checks |
+|---|---|
+| `python -m potlock.checks.guard_ring` | the macro's net `in` is traced through the layout, every device terminal on it lies inside a closed p+ ring on `vss`, and no net but `in`, `n1`, `reset`, `vauto`, `tail`, `vdd` and `vss` is drawn over the ring's inside |
+| `python -m potlock.checks.antenna` | the kit's own antenna rules (its DRC runner with the antenna option) on the macro, failing on any violation or on a run that does not complete |
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| potlock/ | the tool: device table, equation model, sizing, netlister, tiler (`potlock/layout/`), the model's checks, netlist comparison |
+| potlock/ | the tool: device table, equation model, sizing, netlister, tiler (`potlock/layout/`), the model's checks, the layout checks (`potlock/checks/`), netlist comparison |
 | design/ | the sizing view, the committed codes and the list of accepted misses |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; cases/ for inputs we write, faults/ for planted patches |
