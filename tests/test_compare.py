@@ -1,132 +1,210 @@
+import contextlib
+import io
+import os
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
-from potlock.compare import CompareError, compare
+from potlock import compare
 
-STACK = """\
-.subckt stack in reset code0 code1 vauto vss
-Xreset in reset tail vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xunit0 tail code0 vauto vss dac_unit
-Xunit1 tail code1 vauto vss dac_unit
-Xunit2 tail code1 vauto vss dac_unit
-Xedge vss dac_dummy
+UNITS = """\
+.subckt unit top code bias vss
+Xswitch top code mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xsource mid bias vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1
+.ends unit
+.subckt edge vss
+Xswitch vss vss mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xsource mid vss vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1
+.ends edge
+"""
+
+STACK = UNITS + """\
+.subckt stack tail code0 code1 bias vss
+Xunit0 tail code0 bias vss unit
+Xunit1 tail code1 bias vss unit
+Xunit2 tail code1 bias vss unit
+Xleft vss edge
+Xright vss edge
 .ends stack
 """
 
-# inner net renamed, lines reordered, a continuation line, upper-case cards
+# inner nets renamed, lines reordered, a continuation line, upper-case cards
 STACK_RENAMED = """\
 * the same stack written another way
-.SUBCKT stack in reset code0 code1 vauto vss
-Xb tail_net code1 vauto vss dac_unit
-Xd vss dac_dummy
-Xa tail_net code1 vauto vss dac_unit
-XM1 in reset tail_net vss sg13_lv_nmos
-+ w=2e-6 l=0.13u ng=1.0 m=1
-Xc tail_net code0 vauto vss dac_unit
+.SUBCKT edge vss
+XM2 inner vss vss vss sg13_lv_nmos
++ w=0.3u l=0.3u ng=1 m=1
+XM1 vss vss inner vss sg13_lv_nmos w=0.3e-6 l=0.13u ng=1 m=1
+.ENDS
+.SUBCKT unit top code bias vss
+XM1 top code inner vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM2 inner bias vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1
+.ENDS
+.SUBCKT stack tail code0 code1 bias vss
+Xb tail code1 bias vss unit
+Xd vss edge
+Xa tail code1 bias vss unit
+Xc tail code0 bias vss unit
+Xe vss edge
 .ENDS
 """
 
-# two branches of unequal size, each switching its own inner net onto vss
-BRANCHES = """\
-.subckt branches in a b vss
-Xleft in a left vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-Xleft_tail left a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-Xright in b right vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xright_tail right b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-.ends
-"""
 
-
-class CompareTest(unittest.TestCase):
+class Comparison(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.addCleanup(self.folder.cleanup)
+        self.path = Path(self.folder.name)
 
     def write(self, name, text):
-        path = Path(self.folder.name) / name
+        path = self.path / name
         path.write_text(text)
         return path
 
-    def differences(self, first, second, name="stack"):
-        return compare(self.write("first.spice", first), self.write("second.spice", second), name)
+    def compared(self, first, second, cell="stack"):
+        return compare.compare(self.write("first.spice", first), [self.write("second.spice", second)], cell,
+                               self.path / "run")
+
+    def assertDiffers(self, first, second, *words):
+        for a, b in ((first, second), (second, first)):
+            matched, differences = self.compared(a, b)
+            self.assertFalse(matched)
+            for word in words:
+                self.assertTrue(any(word in line for line in differences), f"{word!r} not in {differences}")
 
     def test_renamed_and_reordered_pass(self):
-        self.assertEqual(self.differences(STACK, STACK_RENAMED), [])
-        self.assertEqual(self.differences(STACK_RENAMED, STACK), [])
+        self.assertEqual(self.compared(STACK, STACK_RENAMED), (True, []))
+        self.assertEqual(self.compared(STACK_RENAMED, STACK), (True, []))
 
     def test_unit_moved_to_another_code_fails(self):
-        moved = STACK.replace("Xunit2 tail code1", "Xunit2 tail code0")
-        differences = self.differences(STACK, moved)
-        self.assertIn("code0: 1 connection to dac_unit pin 2 in the first, 2 in the second", differences)
-        self.assertIn("code1: 2 connections to dac_unit pin 2 in the first, 1 in the second", differences)
+        self.assertDiffers(STACK, STACK.replace("Xunit2 tail code1", "Xunit2 tail code0"), "final result")
 
-    def test_missing_instance_fails(self):
-        self.assertEqual(self.differences(STACK, STACK.replace("Xedge vss dac_dummy\n", "")),
-                         ["dac_dummy: 1 instance against 0"])
+    def test_missing_dummy_fails(self):
+        self.assertDiffers(STACK, STACK.replace("Xright vss edge\n", ""), "final result")
 
-    def test_width_just_off_fails(self):
-        self.assertNotEqual(self.differences(STACK, STACK.replace("w=2u", "w=2.02u")), [])
+    def test_instance_with_too_few_nets_fails(self):
+        self.assertDiffers(STACK, STACK.replace("Xunit1 tail code1 bias vss unit", "Xunit1 tail code1 bias unit"),
+                           "final result")
 
-    def test_width_in_other_notation_passes(self):
-        self.assertEqual(self.differences(STACK, STACK.replace("w=2u", "w=2e-6")), [])
+    def test_parameter_given_twice_fails(self):
+        twice = STACK.replace("Xsource mid bias vss vss sg13_lv_nmos w=0.3u l=0.3u",
+                              "Xsource mid bias vss vss sg13_lv_nmos w=0.3u l=0.3u w=0.6u")
+        self.assertDiffers(STACK, twice, "property error")
 
-    def test_port_order_swapped_fails(self):
-        swapped = STACK.replace("stack in reset", "stack reset in")
-        self.assertEqual(self.differences(STACK, swapped),
-                         ["ports: in reset code0 code1 vauto vss in the first, "
-                          "reset in code0 code1 vauto vss in the second"])
+    def test_subckt_parameters_are_not_ports(self):
+        with_parameters = STACK.replace(".subckt stack tail code0 code1 bias vss",
+                                        ".subckt stack tail code0 code1 bias vss params: width=1")
+        self.assertEqual(self.compared(STACK, with_parameters), (True, []))
+        self.assertEqual(self.compared(with_parameters, STACK), (True, []))
 
-    def test_unequal_sizes_swapped_between_nets_fails(self):
-        swapped = BRANCHES.replace("a vss vss sg13_lv_nmos w=1u", "a vss vss sg13_lv_nmos w=2u")
-        swapped = swapped.replace("b vss vss sg13_lv_nmos w=2u", "b vss vss sg13_lv_nmos w=1u")
-        self.assertNotEqual(swapped, BRANCHES)
-        self.assertNotEqual(self.differences(BRANCHES, swapped, "branches"), [])
-        self.assertNotEqual(self.differences(swapped, BRANCHES, "branches"), [])
+    def test_width_just_past_one_percent_fails(self):
+        self.assertDiffers(STACK, STACK.replace("w=0.3u l=0.3u", "w=0.3031u l=0.3u"), "property error")
+        self.assertEqual(self.compared(STACK, STACK.replace("w=0.3u l=0.3u", "w=0.3029u l=0.3u"))[0], True)
 
-    def test_tail_moved_between_branches_fails(self):
-        crossed = BRANCHES.replace("Xleft_tail left", "Xleft_tail right")
-        crossed = crossed.replace("Xright_tail right", "Xright_tail left")
-        self.assertNotEqual(self.differences(BRANCHES, crossed, "branches"), [])
+    def test_length_just_past_one_percent_fails(self):
+        self.assertDiffers(STACK, STACK.replace("w=0.3u l=0.13u", "w=0.3u l=0.1314u"), "property error")
 
-    def test_alike_nets_wired_differently_fail(self):
-        # every inner net touches two resistors, so only a one-to-one search tells two triangles from a hexagon
-        edges = {"triangles": ["a b", "b c", "c a", "d e", "e f", "f d"],
-                 "hexagon": ["a b", "b c", "c d", "d e", "e f", "f a"]}
-        texts = {shape: ".subckt ring vss\nXground vss vss res\n"
-                 + "".join(f"X{index} {nets} res\n" for index, nets in enumerate(pairs)) + ".ends\n"
-                 for shape, pairs in edges.items()}
-        self.assertNotEqual(self.differences(texts["triangles"], texts["hexagon"], "ring"), [])
-        self.assertEqual(self.differences(texts["hexagon"], texts["hexagon"].replace(" a ", " z "), "ring"), [])
+    def test_swapped_wiring_names_the_nets(self):
+        swapped = STACK.replace("Xunit0 tail code0", "Xunit0 tail code1").replace(
+            "Xunit1 tail code1", "Xunit1 tail code0").replace("Xunit2 tail code1", "Xunit2 tail code0")
+        self.assertDiffers(STACK, swapped, "code0", "code1", "final result")
 
-    def test_missing_file_raises(self):
-        with self.assertRaisesRegex(CompareError, "cannot read"):
-            compare(Path(self.folder.name) / "absent.spice", self.write("first.spice", STACK), "stack")
+    def test_missing_and_garbled_files_are_not_compared(self):
+        garbled = self.write("garbled.spice", "\x00\x01 not a netlist")
+        binary = self.path / "binary.spice"
+        binary.write_bytes(b"\xff\xfe\x00")
+        for path in (self.path / "none.spice", garbled, binary):
+            with self.assertRaises(compare.CompareError, msg=path.name):
+                compare.compare(path, [self.write("second.spice", STACK)], "stack", self.path / "run")
+            with self.assertRaises(compare.CompareError, msg=path.name):
+                compare.compare(self.write("first.spice", STACK), [path], "stack", self.path / "run")
 
-    def test_missing_subcircuit_raises(self):
-        with self.assertRaisesRegex(CompareError, "no subcircuit stack"):
-            self.differences(STACK, STACK.replace("stack", "other"))
+    def test_cell_missing_from_one_side_is_not_compared(self):
+        with self.assertRaises(compare.CompareError):
+            self.compared(STACK, STACK.replace("stack", "other"))
 
-    def test_subcircuit_defined_twice_raises(self):
-        with self.assertRaisesRegex(CompareError, "defined twice"):
-            self.differences(STACK, STACK + STACK)
 
-    def test_garbled_lines_raise(self):
-        garbled = [
-            ("unknown card", STACK.replace("Xedge", "Redge")),
-            ("no cell or model", STACK.replace("Xedge vss dac_dummy", "Xedge vss")),
-            ("no cell or model", STACK.replace("code0 vauto vss dac_unit", "code0 vauto vss")),
-            ("no card before it", "+ w=2u\n" + STACK),
-            ("not a number", STACK.replace("w=2u", "w=2q")),
-            ("no .ends", STACK.replace(".ends stack\n", "")),
-        ]
-        for message, text in garbled:
-            with self.subTest(message), self.assertRaisesRegex(CompareError, message):
-                self.differences(STACK, text)
+class Report(unittest.TestCase):
+    MATCHED = "Netlists match uniquely.\nFinal result: Circuits match uniquely.\n"
 
-    def test_empty_subcircuit_raises(self):
-        with self.assertRaisesRegex(CompareError, "empty"):
-            self.differences(".subckt stack in vss\n.ends\n", ".subckt stack in vss\n.ends\n")
+    def test_unique_match(self):
+        self.assertEqual(compare.judge(self.MATCHED), (True, []))
+
+    def test_property_errors_fail_a_match(self):
+        matched, differences = compare.judge(self.MATCHED + "The following cells had property errors:\n stack\n")
+        self.assertFalse(matched)
+        self.assertIn("final result: Circuits match uniquely.", differences)
+
+    def test_last_final_result_decides_in_either_order(self):
+        failed = "Final result: Top level cell failed pin matching.\n"
+        self.assertFalse(compare.judge(self.MATCHED + failed)[0])
+        self.assertTrue(compare.judge(failed + self.MATCHED)[0])
+
+    def test_report_without_a_final_result_is_not_compared(self):
+        for text in ("", "Netlists match uniquely.\n", "garbled \x00 text"):
+            with self.assertRaises(compare.CompareError):
+                compare.judge(text)
+
+
+class CommandLine(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.path = Path(self.folder.name)
+        self.first = self.path / "first.spice"
+        self.first.write_text(STACK)
+
+    def main(self, second_text, **environment):
+        second = self.path / "second.spice"
+        second.write_text(second_text)
+        out, err = io.StringIO(), io.StringIO()
+        with mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(out), \
+                contextlib.redirect_stderr(err):
+            status = compare.main([str(self.first), "stack", str(second), "--folder", str(self.path / "run")])
+        return status, out.getvalue(), err.getvalue()
+
+    def test_match_exits_zero(self):
+        status, out, _ = self.main(STACK_RENAMED)
+        self.assertEqual(status, 0)
+        self.assertIn("stack PASS", out)
+
+    def test_difference_exits_one(self):
+        status, out, _ = self.main(STACK.replace("Xright vss edge\n", ""))
+        self.assertEqual(status, compare.DIFFERENT)
+        self.assertIn("stack FAIL", out)
+
+    def test_missing_netgen_exits_two(self):
+        status, out, err = self.main(STACK, PATH=str(self.path))
+        self.assertEqual(status, compare.NOT_COMPARED)
+        self.assertIn("netgen is not on PATH", err)
+        self.assertIn("not compared", out)
+
+    def test_failing_netgen_exits_two(self):
+        fake = self.path / "bin" / "netgen"
+        fake.parent.mkdir()
+        fake.write_text("#!/bin/sh\necho broken >&2\nexit 3\n")
+        fake.chmod(0o755)
+        status, _, err = self.main(STACK, PATH=f"{fake.parent}:{os.environ['PATH']}")
+        self.assertEqual(status, compare.NOT_COMPARED)
+        self.assertIn("netgen exited 3", err)
+
+    def test_netgen_without_a_report_exits_two(self):
+        fake = self.path / "bin" / "netgen"
+        fake.parent.mkdir()
+        fake.write_text("#!/bin/sh\nexit 0\n")
+        fake.chmod(0o755)
+        status, _, err = self.main(STACK, PATH=f"{fake.parent}:{os.environ['PATH']}")
+        self.assertEqual(status, compare.NOT_COMPARED)
+        self.assertIn("wrote no report", err)
+
+    def test_setup_errors_exit_two(self):
+        broken = self.path / "broken.tcl"
+        broken.write_text("set cells1 [cells list -all -circuit1]\nnosuchcommand\n")
+        with mock.patch.object(compare, "SETUP", broken):
+            status, _, err = self.main(STACK)
+        self.assertEqual(status, compare.NOT_COMPARED)
+        self.assertIn("could not read", err)
 
 
 if __name__ == "__main__":

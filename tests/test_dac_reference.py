@@ -6,7 +6,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from potlock.compare import compare
+from potlock import compare
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -26,11 +26,18 @@ class DacReferenceTest(unittest.TestCase):
         self.folder = Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, self.folder)
 
-    def netlist(self, project):
-        output = self.folder / "reset_stack.spice"
-        result = run([sys.executable, "-m", "potlock.netlist", str(output), "reset_stack"], project)
-        self.assertEqual(result.returncode, 0, f"netlister failed:\n{result.stderr}")
-        return output
+    def netlists(self, project):
+        """The compiler's reset_stack with the unit and dummy it tiles."""
+        outputs = []
+        for cell in ("reset_stack", "dac_unit", "dac_dummy"):
+            output = self.folder / f"{cell}.spice"
+            result = run([sys.executable, "-m", "potlock.netlist", str(output), cell], project)
+            self.assertEqual(result.returncode, 0, f"netlister failed:\n{result.stderr}")
+            outputs.append(output)
+        return outputs
+
+    def compared(self, project):
+        return compare.compare(REFERENCE, self.netlists(project), "reset_stack", self.folder / "netgen")
 
     def patched_copy(self, patch):
         project = self.folder / "project"
@@ -42,16 +49,18 @@ class DacReferenceTest(unittest.TestCase):
         return project
 
     def test_compiler_matches_reference(self):
-        self.assertEqual(compare(REFERENCE, self.netlist(ROOT), "reset_stack"), [])
+        self.assertEqual(self.compared(ROOT), (True, []))
 
     def test_swapped_weights_caught(self):
-        differences = compare(REFERENCE, self.netlist(self.patched_copy("dac_swapped_weights.patch")), "reset_stack")
-        self.assertEqual(differences, ["code3: 4 connections to dac_unit pin 2 in the first, 8 in the second",
-                                       "code4: 8 connections to dac_unit pin 2 in the first, 4 in the second"])
+        matched, differences = self.compared(self.patched_copy("dac_swapped_weights.patch"))
+        self.assertFalse(matched)
+        self.assertTrue(any("code3" in line for line in differences), differences)
+        self.assertTrue(any("code4" in line for line in differences), differences)
 
     def test_dropped_dummy_caught(self):
-        differences = compare(REFERENCE, self.netlist(self.patched_copy("dac_dropped_dummy.patch")), "reset_stack")
-        self.assertEqual(differences, ["dac_dummy: 8 instances against 7"])
+        matched, differences = self.compared(self.patched_copy("dac_dropped_dummy.patch"))
+        self.assertFalse(matched)
+        self.assertIn("final result: Top level cell failed pin matching.", differences)
 
 
 if __name__ == "__main__":

@@ -62,10 +62,11 @@ A miss past the limit fails unless it is listed in `design/accepted_misses.toml`
 
 ## Checks of the layout
 
-signoff runs DRC, LVS and extraction on every cell. Two checks of our own cover what it leaves out.
+signoff runs DRC, LVS and extraction on every cell. Three checks of our own cover what it leaves out.
 
 | command | what it checks |
 |---|---|
+| `python -m potlock.compare` | the compiler's reset_stack netlist against a reference written apart from it in `tests/cases/reset_stack_reference.spice`, matched by netgen with every instance counted and device sizes within 1 %; run by the unit tests |
 | `python -m potlock.checks.guard_ring` | the macro's net `in` is traced through the layout, every device terminal on it lies inside a closed p+ ring on `vss`, and no net but `in`, `n1`, `reset`, `vauto`, `tail`, `vdd` and `vss` is drawn over the ring's inside |
 | `python -m potlock.checks.antenna` | the kit's own antenna rules (its DRC runner with the antenna option) on the macro, failing on any violation or on a run that does not complete |
 
