@@ -44,12 +44,14 @@ build/gds/%.gds: $(VIEW) $(TILER)
 	@mkdir -p $(@D)
 	$(PYTHON) -m potlock.layout $* $@
 
+# the lock bench's peak of in, which signoff records only as printed, held to 1.5 V by our own check
 signoff: build
 	signoff run signoff/clock_receiver.toml
+	$(PYTHON) -m potlock.benches.held in_peak build/signoff/clock_receiver/spec/lock
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -t .
-	$(MAKE) accuracy pump-check guard-ring-check antenna
+	$(MAKE) accuracy pump-check guard-ring-check antenna band-check
 
 # the equation model against ngspice runs of the schematic
 .PHONY: accuracy
@@ -73,3 +75,10 @@ antenna: build/gds/clock_receiver.gds
 .PHONY: guard-ring-check
 guard-ring-check: build/gds/clock_receiver.gds
 	$(PYTHON) -m potlock.checks.guard_ring $< --cell clock_receiver
+
+# the dark ring at every corner's committed code on the extracted macro, held to the 1.6 GHz to 2.0 GHz band
+.PHONY: band-check
+band-check: build
+	signoff extract signoff/clock_receiver.toml clock_receiver
+	$(PYTHON) -m potlock.benches.free_running --every-corner --netlist build/extracted/clock_receiver.spice --folder build/band
+	$(PYTHON) -m potlock.benches.held band build/band

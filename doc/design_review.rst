@@ -46,8 +46,12 @@ Findings
        (``potlock.sizing.check_corner``, tested just past each limit). The
        tool-accuracy test (``python -m potlock.accuracy``) compares the
        predicted margins with one schematic lock run at each extreme corner
-       and at tt, within 20 %. The lock bench at both extreme corners, on the
-       schematic and on the extracted netlist, is not built yet.
+       and at tt, within 20 %. The lock bench (``potlock/benches/lock.py``)
+       prints both margins at every corner on the extracted netlist. The
+       reset margin holds at ss and 1.14 V, but ``in`` lies above Vm at the
+       pulse's start at most corners, so the ring reaches Vm first and the
+       pulse holds it back ("Benches"). That stays open in
+       ``signoff/pending``.
    * - R2. At the slow corner the pulse lands inside the reset phase, and the
        duty loop accepts skip and divide-by-two states.
      - In a stand-in at ss and 1.14 V, ``reset`` fell 9 ps to 20 ps after
@@ -59,9 +63,11 @@ Findings
        state with N pulses per output period balances the same charge, so a
        harmonic test must show the return to the fundamental. A frequency term
        is added to the loop only if those states persist.
-     - Not built yet. Comes with the harmonic test at ss and 1.14 V, which
-       drives 1.0 GHz for 20 ns and then 2.0 GHz, with ``vauto`` preset
-       50 mV above and then below its locked value.
+     - Done. The harmonic test (``python -m potlock.benches.harmonic``,
+       "Harmonic test") seeds a divide-by-two state with a testbench switch,
+       as S14 asks, at all five corners at 10 fC and 5 fC. Every corner
+       leaves it at 10 fC. At 5 fC ff and 1.26 V does not lock from any
+       start, which is a charge limit, not a divide-by-two state.
    * - R3. Pump sources with their gates on the rails start too slowly, set
        the wrong duty and leave ``in`` above vdd.
      - A 0.15/5 um PMOS source gave 0.8 uA to 1.4 uA, so at ss and 1.14 V
@@ -142,10 +148,12 @@ Findings
        bench runs at the specification's 10 fC, never at a charge picked to
        catch a fault. If the design holds lock with the fault, it stays in
        the pending list with that analysis.
-     - Not built yet. Comes with the quarter-width precharge fault, run on
-       the schematic at all five corners as soon as the lock bench exists,
-       and then as a fault entry. The review named three corners (ss 1.14 V,
-       tt and ff 1.26 V), and we follow the plan's five.
+     - Built, not caught. ``tests/faults/precharge_quarter_width.patch``
+       is a fault entry on spec:lock_2ghz. With the committed codes the
+       receiver still locks at all five corners on the extracted netlist,
+       because the pump lowers ``vauto`` until the narrow precharge carries
+       the current it needs. The fault stands in ``signoff/pending`` with
+       that analysis ("Benches").
    * - R8. Counters that stop on their own 64th pulse read 1 on a perfect
        lock.
      - In the stand-ins the output edge of the 64th pulse came 90 ps to
@@ -155,10 +163,11 @@ Findings
      - Both trains are counted over the same window of exactly 64 input
        periods, with the window's ends away from pulses and output edges.
        Otherwise each output edge is paired with the pulse before it.
-     - Not built yet. Comes with the lock bench, as three synthetic traces in
-       ``tests/cases``. A locked train with 150 ps delay must give 0, the same
-       train with one edge removed must give 1, and a 1.97 GHz train must
-       fail the phase spread.
+     - Done. ``potlock/benches/counters.py`` counts over one window of 64
+       periods whose ends keep 25 ps from every pulse and edge, and pairs each
+       edge with the pulse before it. ``tests/test_counters.py`` runs it on
+       synthetic traces in ``tests/cases``: the locked train gives 0, one
+       edge removed gives 1, and the 1.97 GHz train gives a spread of 492 ps.
    * - R9. A duty loop on the DAC alone cancels the DAC code, so the extreme
        corners cannot be trimmed.
      - With ``vauto`` on the DAC only, a 4 times stronger DAC in a stand-in
@@ -233,16 +242,20 @@ cannot be held at the charge bench's lowest steps (S3).
      - High
      - One committed code per corner in ``design/codes.json``, which the
        sizing never writes. Every bench runs at exactly that code.
-     - Partly. ``design/codes.json`` holds the prediction for each corner and
-       says so, written by ``python -m potlock codes``. The benches that must
-       read it are not built yet.
+     - Partly. The lock and free-running benches read their corner's code
+       and ``vauto`` from ``design/codes.json``, which the lock search writes,
+       and the lock bench prints the code it used. ``tests/test_lock_bench.py``
+       fails when that code differs from the committed one. The warm benches
+       are not built yet.
    * - S2. A divide-by-two fallback counted edges that the block cannot see.
      - In a divide-by-two state every second pulse makes no crossing, so a
        counter on ``n1``, ``reset`` or ``out`` sees nothing missing.
      - Medium
      - A fallback, if the harmonic test shows one is needed, uses internal
        nets only and is proved on the schematic before layout.
-     - Not built yet. Comes with the harmonic test.
+     - No fallback is needed so far. The harmonic test
+       (``python -m potlock.benches.harmonic``, "Harmonic test") saw every
+       corner leave a seeded divide-by-two state at 10 fC on the schematic.
    * - S3. The margins cannot be held at the charge bench's lowest charge.
      - At 1.25 fC on 13 fF the first margin is at most 48 mV with no
        precharge, and a longer delay at ff breaks the second margin at ss.
@@ -259,7 +272,7 @@ cannot be held at the charge bench's lowest steps (S3).
        a divide-by-two phase is only twice the locked one.
      - High
      - The fallback, if needed, takes its timing from the pulses.
-     - Not built yet. Comes with the harmonic test.
+     - No fallback is needed so far, for the reason given under S2.
    * - S5. A committed code in the sizing view cannot survive a fresh sizing.
      - A search that moves a corner's code breaks the fresh-view test, and
        the warm benches would preset the wrong ``vauto``.
@@ -293,7 +306,8 @@ cannot be held at the charge bench's lowest steps (S3).
      - Low
      - Decks take the seed from the header only.
      - Partly. ``tests/test_model.py`` checks that our own accuracy decks set
-       no seed. The bench decks are not built yet.
+       no seed, and the tests of the lock and free-running benches check
+       their decks. The warm benches are not built yet.
    * - S9. The band was a figure to check, not a constraint of the sizing.
      - A ring far below 2 GHz passes every margin at 10 fC, as the
        first-numbers receiver did at 0.15 GHz at ss and 1.14 V.
@@ -309,7 +323,10 @@ cannot be held at the charge bench's lowest steps (S3).
      - High
      - A free-running bench on the extracted netlist at the committed code,
        and a search that picks the locking code nearest the band's middle.
-     - Not built yet. Comes with the free-running bench and the code search.
+     - Done. The free-running bench runs on the extracted netlist at every
+       corner, and ``python -m potlock codes --search`` commits the locking
+       code nearest the band's middle. Our band check fails CI on a corner
+       outside the band unless it is a listed miss.
    * - S11. One loop delay per corner cannot decide whether the band fits.
      - A fitted delay of 52 ps to 159 ps at ff 1.26 V is needed to match the
        dark ring, so a single value misplaces the band's codes.
@@ -327,7 +344,8 @@ cannot be held at the charge bench's lowest steps (S3).
        reset phase.
      - Medium
      - The band's upper edge is a constraint of its own.
-     - Done in the sizing. The free-running bench is not built yet.
+     - Done in the sizing, and held on the extracted netlist by the
+       free-running bench and our band check.
    * - S13. The band does not give sensitivity at ff.
      - The review's hand model of the ring at ff puts the least charge of a
        2.0 GHz ring at 4.3 fC and of a 0.86 GHz ring at 1.8 fC.
@@ -342,7 +360,7 @@ cannot be held at the charge bench's lowest steps (S3).
      - Medium
      - A testbench switch holds ``reset`` high across every second pulse for
        10 periods, at all five corners, at 10 fC and 5 fC.
-     - Not built yet. Comes with the harmonic test.
+     - Done. ``python -m potlock.benches.harmonic`` ("Harmonic test").
 
 Review of the tuning change
 ---------------------------

@@ -178,6 +178,15 @@ class Cells(unittest.TestCase):
             self.assertLess(dummies[0], units[0])
             self.assertGreater(dummies[1], units[-1])
 
+    def test_front_end_draws_narrow_and_wide_precharges(self):
+        # a precharge shorter than INV1 ends above INV1's gate pad; its stubs must run down past the pad
+        for width in (0.5, 1.0, 4.0):
+            data = json.loads(design.VIEW.read_text())
+            for name in ("switch", "source"):
+                data["cells"]["precharge"][name]["w"] = width
+            layout = drawing.draw("front_end", design.Design(data))
+            self.assertIn("in", labels(layout, "front_end"), width)
+
     def test_unequal_lengths_refused(self):
         data = json.loads(design.VIEW.read_text())
         data["cells"]["inverter"]["p"]["l"] = 0.15

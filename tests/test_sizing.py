@@ -150,6 +150,11 @@ class Codes(unittest.TestCase):
         predicted = design.load().predicted
         self.assertEqual(sorted(codes["corners"]), sorted(predicted))
         for name, entry in codes["corners"].items():
+            if entry["run"].startswith("lock search"):
+                self.assertIsInstance(entry["locking_codes"], list, name)
+                low, high = entry["locking_codes"]
+                self.assertTrue(low <= entry["code"] <= high, name)
+                continue
             self.assertIn("prediction", entry["run"])
             self.assertEqual(entry["code"], predicted[name]["code"], name)
             self.assertAlmostEqual(entry["vauto"], predicted[name]["vauto"], places=4)

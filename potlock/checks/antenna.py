@@ -82,7 +82,7 @@ def run(gds, topcell, folder, timeout=TIMEOUT_S):
     report.unlink(missing_ok=True)
     report.with_suffix(".log").unlink(missing_ok=True)
 
-    # The runner starts KLayout through a shell, so it runs in a session of its own that a time-out
+    # The runner starts KLayout through a shell, so it runs in a process group of its own that a time-out
     # or an interrupt ends as a whole. An interrupt from the terminal no longer reaches KLayout itself.
     log = folder / f"{gds.stem}_{topcell}_runner.log"
     with open(log, "w") as handle:

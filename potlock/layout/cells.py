@@ -303,18 +303,23 @@ def front_end(layout, view):
     # in: INV1's gate pad straight across to the precharge's in stub
     gate_pin = inv.ports["in"].transformed(inv_trans)
     node = pre.ports["in"].transformed(pre_trans)
-    if not node.bottom <= gate_pin.bottom and gate_pin.top <= node.top:
-        raise ValueError("INV1's gate pad does not meet the precharge's in stub")
+    if gate_pin.top > node.top:
+        raise ValueError("INV1's gate pad lies above the precharge's in stub")
     canvas.box("Metal1.drawing", gate_pin.left, gate_pin.bottom, node.right, gate_pin.top)
 
+    # a narrow precharge ends above INV1's gate pad, so its stubs run down past the pad
+    vauto_stub = pre.ports["vauto"].transformed(pre_trans)
+    reset_stub = pre.ports["reset"].transformed(pre_trans)
+    stub_end = min(node.bottom, gate_pin.bottom)
+    for stub in (node, vauto_stub, reset_stub):
+        if stub.bottom > stub_end:
+            canvas.box("Metal1.drawing", stub.left, stub_end, stub.right, stub.bottom + GRID)
+
     # tracks below the precharge: vauto on its stub's end, reset lower, tail and in lower still
-    stub_end = node.bottom
     half = vias.size // 2
     vauto_y = stub_end + tech.rule("V1.c1") + half
     reset_y = vauto_y - snap_up(vias.size + 2 * tech.rule("V1.c1") + tech.rule("M1.b"))
     tail_y = reset_y - snap_up(vias.size + 2 * tech.rule("V1.c1") + tech.rule("M1.b"))
-    vauto_stub = pre.ports["vauto"].transformed(pre_trans)
-    reset_stub = pre.ports["reset"].transformed(pre_trans)
 
     # reset NMOS under the precharge, its drain under the in stub
     reset = view.device("front_end", "reset")

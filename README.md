@@ -30,8 +30,8 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic 
 
 | command | what it does |
 |---|---|
-| `make` | builds every netlist into `build/spice/` and every GDS into `build/gds/`, then runs `signoff run signoff/clock_receiver.toml` |
-| `make test` | builds the same views, runs the unit tests, then the model's comparison with ngspice (`make accuracy`), the charge pump's checks (`make pump-check`), the guard-ring check (`make guard-ring-check`) and the kit's antenna rules on the macro (`make antenna`) |
+| `make` | builds every netlist into `build/spice/` and every GDS into `build/gds/`, runs `signoff run signoff/clock_receiver.toml`, then holds the lock bench's peak of `in` to 1.5 V |
+| `make test` | builds the same views, runs the unit tests, then the model's comparison with ngspice (`make accuracy`), the charge pump's checks (`make pump-check`), the guard-ring check (`make guard-ring-check`), the kit's antenna rules on the macro (`make antenna`) and the free-running band at every corner (`make band-check`) |
 
 `bash .ci/run` is the CI job. It installs what is missing, runs both commands from a clean build, prints `signoff/pending` and fails when sign-off says FAIL or ERROR.
 
@@ -60,6 +60,18 @@ The project needs the tool `signoff`, and `signoff run` is its sign-off. It runs
 
 A miss past the limit fails unless it is listed in `design/accepted_misses.toml`, and a listed miss that no longer happens fails too. Every listed miss also stands in `signoff/pending`.
 
+## Benches
+
+The benches run on the extracted macro at every corner, each at the DAC code that `design/codes.json` commits for it. "Benches" (`doc/benches.rst`) describes them and gives their results.
+
+| bench | run by | figures |
+|---|---|---|
+| `python -m potlock.benches.lock` | `signoff run`, as a command bench | count_difference, phase_spread_ps, lock_time_ns, supply_current_ua, duty_percent, in_peak_v, dac_code, margin_in_mv, margin_reset_ps, vauto_v |
+| `python -m potlock.benches.free_running` | `make band-check`, since no row of the specification uses it | frequency_ghz |
+| `python -m potlock.benches.harmonic` | on request at design time, on the schematic | count_difference and phase spread after a seeded divide-by-two state ("Harmonic test", `doc/harmonic.rst`) |
+
+`python -m potlock codes --search` runs the lock search on the extracted netlist at design time and writes `design/codes.json`. It takes about 20 minutes with six runs at a time and never runs in CI. `python -m potlock.benches.held` holds a printed figure to our own limits at every corner: the lock bench's peak of `in` to 1.5 V after `signoff run`, and the free-running frequency to 1.6 GHz to 2.0 GHz in `make band-check`.
+
 ## Checks of the layout
 
 signoff runs DRC, LVS and extraction on every cell. Three checks of our own cover what it leaves out.
@@ -74,9 +86,9 @@ signoff runs DRC, LVS and extraction on every cell. Three checks of our own cove
 
 | folder | contents |
 |---|---|
-| potlock/ | the tool: device table, equation model, sizing, netlister, tiler (`potlock/layout/`), the model's checks, the layout checks (`potlock/checks/`), netlist comparison |
-| design/ | the sizing view, the committed codes and the list of accepted misses |
+| potlock/ | the tool: device table, equation model, sizing, netlister, tiler (`potlock/layout/`), benches (`potlock/benches/`), the model's checks, the layout checks (`potlock/checks/`), netlist comparison |
+| design/ | the sizing view, the committed codes with the lock search's runs, and the list of accepted misses |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; cases/ for inputs we write, faults/ for planted patches |
-| doc/ | design review table, the tuning change and measured run time |
+| doc/ | design review table, the tuning change, the layout, the benches, the harmonic test and measured run time |
 | build/ | everything make builds; never committed |
