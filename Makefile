@@ -44,10 +44,12 @@ build/gds/%.gds: $(VIEW) $(TILER)
 	@mkdir -p $(@D)
 	$(PYTHON) -m potlock.layout $* $@
 
-# the lock bench's peak of in, which signoff records only as printed, held to 1.5 V by our own check
+# the lock bench's peak of in, which signoff records only as printed, held to 1.5 V by our own check,
+# and the code that each corner's lock run printed held to the committed one
 signoff: build
 	signoff run signoff/clock_receiver.toml
 	$(PYTHON) -m potlock.benches.held in_peak build/signoff/clock_receiver/spec/lock
+	$(PYTHON) -m potlock.benches.held code build/signoff/clock_receiver/spec/lock
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -t .

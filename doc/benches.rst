@@ -25,8 +25,9 @@ pulse and edge, and the window moves by a quarter period where an edge comes
 closer. Each edge is paired with the last pulse before it, which gives the
 pulse-to-edge delays and their spread.
 
-Results at the committed codes, extracted netlist, from ``signoff run`` in
-the CI run of the commit that records them:
+Results at the committed codes on the extracted netlist, from ``signoff
+run`` in the CI run of commit 59e1ba6 (a local run before it gave the same
+figures):
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +137,9 @@ time. It runs the lock bench and then the free-running bench, at the
 round takes the previous code scaled by 0.5 to 2, two more rounds close in on
 the band's middle, and a bisection finds the ends of the locking range,
 assuming the range has no hole. The locking code whose dark ring lies nearest
-1.8 GHz is committed. The run of commit 15a963f took 20 minutes with six runs
-at a time, and every run is in ``design/code_search.json``.
+1.8 GHz is committed. The run on the design of commit 15a963f took 20
+minutes with six runs at a time, and every run is in
+``design/code_search.json``.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +194,8 @@ Quarter-width precharge
 
 The fault ``precharge_quarter_width`` sets the precharge switch and source to
 0.5 um, a quarter of the sized width, and keeps the committed codes. In the
-faults check of the local ``signoff run`` that preceded the CI run, at the
-committed codes, the receiver still locked at all five corners, with count
+faults check of the CI run of commit 59e1ba6, at the committed codes, the
+receiver still locked at all five corners, with count
 difference 0 and spreads of 0.03 ps to 1.3 ps. The pump lowered ``vauto`` to
 0.17 V to 0.52 V, against 0.30 V to 0.77 V with the full precharge, so the
 narrow precharge source carried the current that the loop needed, and the

@@ -198,12 +198,13 @@ Findings
        its code, only one neighbour code is tried, and the trnoise step comes
        from the .noise bandwidth. The budget table lists every run (Potlock
        architecture, "Budgets").
-     - Open. CI runs one whole ``signoff run``, timed on two cores, with DRC,
-       LVS and extraction of five cells (inverter, precharge, dac_unit,
-       dac_dummy, reset_stack) and two layout faults. It runs no bench yet,
-       so it times only the layout part. Not built yet for the benches,
-       which come with the full sign-off run, timed against the budget table
-       and held below 40 minutes.
+     - Partly. CI runs one whole ``signoff run`` with the lock bench at five
+       corners and six faults, timed on two cores: 1002 s for sign-off and
+       about 39 minutes for the whole CI ("Run time"). A lock run on the
+       extracted netlist takes 48 s to 52 s on one thread. From those figures
+       the whole specification projects to about 30 minutes of sign-off and
+       52 minutes of CI on two cores, with the jitter bench the largest item.
+       The charge, jitter and delay benches are not built yet.
    * - R11. Unequal pump currents squeeze the window in which ``reset`` is
        low.
      - With the first planned pumps the settled duty is 75 % to 85 %, which
@@ -244,9 +245,10 @@ cannot be held at the charge bench's lowest steps (S3).
        sizing never writes. Every bench runs at exactly that code.
      - Partly. The lock and free-running benches read their corner's code
        and ``vauto`` from ``design/codes.json``, which the lock search writes,
-       and the lock bench prints the code it used. ``tests/test_lock_bench.py``
-       fails when that code differs from the committed one. The warm benches
-       are not built yet.
+       and the lock bench prints the code it used. After ``signoff run``,
+       ``python -m potlock.benches.held code`` fails when a corner's printed
+       code differs from the committed one, and ``tests/test_lock_bench.py``
+       tests the choice of code. The warm benches are not built yet.
    * - S2. A divide-by-two fallback counted edges that the block cannot see.
      - In a divide-by-two state every second pulse makes no crossing, so a
        counter on ``n1``, ``reset`` or ``out`` sees nothing missing.

@@ -68,7 +68,8 @@ bench can hold or probe ``xdut.vauto``.
 Cells
 -----
 
-Areas are the bounding boxes that signoff's LVS reports.
+Areas are the bounding boxes that signoff's LVS reports, in the CI run of
+commit 59e1ba6.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +108,8 @@ Areas are the bounding boxes that signoff's LVS reports.
 Checks
 ------
 
-signoff runs DRC, LVS and extraction on every cell above. Our guard-ring
-check traces ``in`` through the macro's layout and finds four terminals on it
+signoff runs DRC, LVS and extraction on every cell above, and all ten pass
+in the CI run of commit 59e1ba6. In the same run our guard-ring check traces ``in`` through the macro's layout and finds four terminals on it
 (the gates of INV1's NMOS and PMOS, the reset NMOS's drain and the precharge's
 drain), all inside a closed ring on ``vss`` with contacts on every side, and
 only ``in``, ``n1``, ``reset``, ``tail``, ``vauto``, ``vdd``, ``vss`` and the
@@ -116,4 +117,11 @@ precharge's inner node over its inside. The kit's antenna rules report no
 marker on the macro.
 
 The wiring capacitance that extraction puts on ``in`` is 1.6 fF, against the
-0.5 fF that the equation model assumes for the wire.
+0.5 fF that the equation model assumes for the wire. ``tail`` carries 40 fF of
+wiring and ``reset`` 4 fF, which is much of why the extracted ring runs slower
+than the model predicts ("Benches").
+
+The front end is drawn from the view's sizes, so other precharge widths draw
+too. A precharge narrower than INV1 ends above INV1's gate pad, and its stubs
+then run down past the pad. The front end at precharge widths of 0.5 um,
+1 um, 2 um and 4 um passed signoff's DRC and LVS on this machine.

@@ -180,21 +180,27 @@ class CommandLine(unittest.TestCase):
         self.assertIn("netgen is not on PATH", err)
         self.assertIn("not compared", out)
 
-    def test_failing_netgen_exits_two(self):
+    def fake_netgen(self, script):
+        """A PATH whose netgen is the given shell script."""
         fake = self.path / "bin" / "netgen"
         fake.parent.mkdir()
-        fake.write_text("#!/bin/sh\necho broken >&2\nexit 3\n")
+        fake.write_text(f"#!/bin/sh\n{script}\n")
         fake.chmod(0o755)
-        status, _, err = self.main(STACK, PATH=f"{fake.parent}:{os.environ['PATH']}")
+        return f"{fake.parent}:{os.environ['PATH']}"
+
+    def test_failing_netgen_exits_two(self):
+        status, _, err = self.main(STACK, PATH=self.fake_netgen("echo broken >&2\nexit 3"))
         self.assertEqual(status, compare.NOT_COMPARED)
         self.assertIn("netgen exited 3", err)
 
     def test_netgen_without_a_report_exits_two(self):
-        fake = self.path / "bin" / "netgen"
-        fake.parent.mkdir()
-        fake.write_text("#!/bin/sh\nexit 0\n")
-        fake.chmod(0o755)
-        status, _, err = self.main(STACK, PATH=f"{fake.parent}:{os.environ['PATH']}")
+        status, _, err = self.main(STACK, PATH=self.fake_netgen("exit 0"))
+        self.assertEqual(status, compare.NOT_COMPARED)
+        self.assertIn("wrote no report", err)
+
+    def test_old_report_is_never_read(self):
+        self.assertEqual(self.main(STACK_RENAMED)[0], 0)
+        status, _, err = self.main(STACK, PATH=self.fake_netgen("exit 0"))
         self.assertEqual(status, compare.NOT_COMPARED)
         self.assertIn("wrote no report", err)
 

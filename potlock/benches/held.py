@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .. import misses, spice
+from .. import codes, misses, spice
 
 # check: (printed figure, least, greatest, unit)
 LIMITS = {
@@ -48,16 +48,38 @@ def judge(check, values, accepted):
     return lines, unlisted, stale
 
 
+def code_changes(values, committed):
+    """Corners whose printed DAC code is not the committed one (design review S1)."""
+    lines, wrong = [], []
+    for corner in spice.corners():
+        if corner not in values or corner not in committed:
+            raise HeldError(f"no printed or no committed code at {corner}")
+        printed_code, code = values[corner], committed[corner]["code"]
+        same = printed_code == code
+        lines.append(f"{corner:9s} dac_code {printed_code:g}, committed {code}")
+        if not same:
+            wrong.append(corner)
+    return lines, wrong
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m potlock.benches.held",
                                      description="Hold a printed bench figure to our own limits at every corner.")
-    parser.add_argument("check", choices=sorted(LIMITS))
+    parser.add_argument("check", choices=sorted(LIMITS) + ["code"])
     parser.add_argument("folder", help="run folders, one per corner, each with the command.log of its bench")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.check == "code":
+            lines, wrong = code_changes(printed(arguments.folder, "dac_code"), codes.load())
+            for line in lines:
+                print(f"code: {line}")
+            for corner in wrong:
+                print(f"code: the bench ran at another code than the committed one at {corner}")
+            print(f"code: {'FAIL' if wrong else 'PASS'}")
+            return 1 if wrong else 0
         values = printed(arguments.folder, LIMITS[arguments.check][0])
         lines, unlisted, stale = judge(arguments.check, values, misses.load())
-    except (HeldError, spice.SpiceError, misses.MissListError) as error:
+    except (HeldError, spice.SpiceError, misses.MissListError, codes.CodesError) as error:
         print(f"potlock.benches.held: {error}", file=sys.stderr)
         print(f"{arguments.check}: FAIL, not judged")
         return 2

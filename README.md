@@ -30,7 +30,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic 
 
 | command | what it does |
 |---|---|
-| `make` | builds every netlist into `build/spice/` and every GDS into `build/gds/`, runs `signoff run signoff/clock_receiver.toml`, then holds the lock bench's peak of `in` to 1.5 V |
+| `make` | builds every netlist into `build/spice/` and every GDS into `build/gds/`, runs `signoff run signoff/clock_receiver.toml`, then holds the lock bench's peak of `in` to 1.5 V and its code to the committed one |
 | `make test` | builds the same views, runs the unit tests, then the model's comparison with ngspice (`make accuracy`), the charge pump's checks (`make pump-check`), the guard-ring check (`make guard-ring-check`), the kit's antenna rules on the macro (`make antenna`) and the free-running band at every corner (`make band-check`) |
 
 `bash .ci/run` is the CI job. It installs what is missing, runs both commands from a clean build, prints `signoff/pending` and fails when sign-off says FAIL or ERROR.
@@ -70,7 +70,7 @@ The benches run on the extracted macro at every corner, each at the DAC code tha
 | `python -m potlock.benches.free_running` | `make band-check`, since no row of the specification uses it | frequency_ghz |
 | `python -m potlock.benches.harmonic` | on request at design time, on the schematic | count_difference and phase spread after a seeded divide-by-two state ("Harmonic test", `doc/harmonic.rst`) |
 
-`python -m potlock codes --search` runs the lock search on the extracted netlist at design time and writes `design/codes.json`. It takes about 20 minutes with six runs at a time and never runs in CI. `python -m potlock.benches.held` holds a printed figure to our own limits at every corner: the lock bench's peak of `in` to 1.5 V after `signoff run`, and the free-running frequency to 1.6 GHz to 2.0 GHz in `make band-check`.
+`python -m potlock codes --search` runs the lock search on the extracted netlist at design time and writes `design/codes.json`. It takes about 20 minutes with six runs at a time and never runs in CI. `python -m potlock.benches.held` holds a printed figure to our own limits at every corner: after `signoff run`, the lock bench's peak of `in` to 1.5 V and its printed code to the committed one, and in `make band-check` the free-running frequency to 1.6 GHz to 2.0 GHz.
 
 ## Checks of the layout
 
