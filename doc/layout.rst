@@ -118,8 +118,9 @@ marker on the macro.
 
 The wiring capacitance that extraction puts on ``in`` is 1.6 fF, against the
 0.5 fF that the equation model assumes for the wire. ``tail`` carries 40 fF of
-wiring and ``reset`` 4 fF, which is much of why the extracted ring runs slower
-than the model predicts ("Benches").
+wiring and ``reset`` 4 fF. The extracted ring runs slower than the model
+predicts ("Benches"), and these wires are the first suspects, though no run
+has separated the causes yet.
 
 The front end is drawn from the view's sizes, so other precharge widths draw
 too. A precharge narrower than INV1 ends above INV1's gate pad, and its stubs
