@@ -13,8 +13,6 @@ import klayout.db as kdb
 from potlock.checks import antenna
 from potlock.layout import tech
 
-CASES = Path(__file__).resolve().parent / "cases"
-
 # layer numbers of the kit's layer table
 ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
 
@@ -51,6 +49,43 @@ def draw(path, plate):
     layout.write(str(path))
 
 
+# markers as the kit's runner writes them; KLayout quotes a category name that holds a dot
+ITEM = """  <item>
+   <category>'{rule}'</category>
+   <cell>probe</cell>
+   <values>
+    <value>polygon: {polygon}</value>
+   </values>
+  </item>
+"""
+METAL1_MARKER = ("Ant.b_Metal1", "(0.9,0;0.9,1;1.1,1;1.1,0)")
+POLY_MARKERS = [("Ant.a", "(40.9,-0.5;40.9,0;41.1,0;41.1,-0.5)"),
+                ("Ant.a", "(40.9,1;40.9,2;35,2;35,10;50,10;50,2;41.1,2;41.1,1)")]
+
+
+def report_text(markers=(), rules=antenna.RULES, top="probe"):
+    """A report in the layout of the kit's antenna runner, with the given rules and markers."""
+    categories = "".join(f"  <category><name>{rule}</name><description>7.1 {rule}</description>"
+                         "<categories/></category>\n" for rule in rules)
+    items = "".join(ITEM.format(rule=rule, polygon=polygon) for rule, polygon in markers)
+    return (f"<report-database>\n <top-cell>{top}</top-cell>\n <categories>\n{categories} </categories>\n"
+            f" <items>\n{items} </items>\n</report-database>\n")
+
+
+class Reports:
+    """Report files written into a temporary folder for one test."""
+
+    def __init__(self, test):
+        folder = tempfile.TemporaryDirectory()
+        test.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+
+    def write(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return path
+
+
 def stand_in_kit(folder, script):
     """A kit folder whose DRC runner is the given Python script."""
     runner = Path(folder) / "kit" / tech.KIT / antenna.RUNNER
@@ -60,22 +95,28 @@ def stand_in_kit(folder, script):
 
 
 class Report(unittest.TestCase):
+    def setUp(self):
+        self.reports = Reports(self)
+        self.clean = self.reports.write("clean.lyrdb", report_text())
+        self.one = self.reports.write("one.lyrdb", report_text([METAL1_MARKER]))
+
     def test_clean_passes(self):
-        self.assertEqual(antenna.read_report(CASES / "antenna_clean.lyrdb", "probe"), {})
-        status, out, _ = judged(CASES / "antenna_clean.lyrdb", "probe")
+        self.assertEqual(antenna.read_report(self.clean, "probe"), {})
+        status, out, _ = judged(self.clean, "probe")
         self.assertEqual(status, 0)
         self.assertIn("probe PASS, no markers from 31 rules", out)
 
     def test_one_violation_fails(self):
-        status, out, _ = judged(CASES / "antenna_one_violation.lyrdb", "probe")
+        status, out, _ = judged(self.one, "probe")
         self.assertEqual(status, antenna.VIOLATIONS)
         self.assertIn("antenna: Ant.b_Metal1 1 marker, first at (0.9,0;1.1,1) in cell probe", out)
         self.assertIn("probe FAIL, 1 marker of 1 rule", out)
 
     def test_two_rules_in_either_order(self):
-        for name in ("antenna_two_rules.lyrdb", "antenna_two_rules_swapped.lyrdb"):
+        for name, markers in (("two.lyrdb", POLY_MARKERS + [METAL1_MARKER]),
+                              ("swapped.lyrdb", [METAL1_MARKER] + POLY_MARKERS)):
             with self.subTest(name=name):
-                status, out, _ = judged(CASES / name, "probe")
+                status, out, _ = judged(self.reports.write(name, report_text(markers)), "probe")
                 self.assertEqual(status, antenna.VIOLATIONS)
                 lines = out.splitlines()
                 self.assertEqual(lines[0], "antenna: Ant.a 2 markers, first at (40.9,-0.5;41.1,0) in cell probe")
@@ -90,61 +131,55 @@ class Report(unittest.TestCase):
         self.assertIn("FAIL, not checked", out)
 
     def test_empty_file_fails(self):
-        # An empty file cannot carry the comment of a committed case, so it is written here.
-        with tempfile.TemporaryDirectory() as folder:
-            for text in ("", "\n  \n"):
-                path = Path(folder) / "empty.lyrdb"
-                path.write_text(text)
-                with self.subTest(text=text):
-                    status, _, err = judged(path, "probe")
-                    self.assertEqual(status, antenna.NOT_CHECKED)
-                    self.assertIn("is empty", err)
+        for text in ("", "\n  \n"):
+            with self.subTest(text=text):
+                status, _, err = judged(self.reports.write("empty.lyrdb", text), "probe")
+                self.assertEqual(status, antenna.NOT_CHECKED)
+                self.assertIn("is empty", err)
 
     def test_report_without_element_fails(self):
-        status, _, err = judged(CASES / "antenna_comment_only.lyrdb", "probe")
+        status, _, err = judged(self.reports.write("comment.lyrdb", "<!-- no report element -->\n"), "probe")
         self.assertEqual(status, antenna.NOT_CHECKED)
         self.assertIn("is not XML", err)
 
     def test_garbled_file_fails(self):
-        status, _, err = judged(CASES / "antenna_garbled.lyrdb", "probe")
+        cut = report_text()[:900]
+        status, _, err = judged(self.reports.write("garbled.lyrdb", cut), "probe")
         self.assertEqual(status, antenna.NOT_CHECKED)
         self.assertIn("is not XML", err)
 
     def test_report_without_antenna_categories_fails(self):
-        status, _, err = judged(CASES / "antenna_other_deck.lyrdb", "probe")
+        other = self.reports.write("other.lyrdb", report_text(rules=["Act.a", "Gat.a", "M1.a"]))
+        status, _, err = judged(other, "probe")
         self.assertEqual(status, antenna.NOT_CHECKED)
         self.assertIn("lacks 31 of the 31 antenna rules", err)
 
     def test_report_without_one_category_fails(self):
-        status, _, err = judged(CASES / "antenna_missing_rule.lyrdb", "probe")
+        short = self.reports.write("short.lyrdb", report_text(rules=[rule for rule in antenna.RULES
+                                                                     if rule != "Ant.i"]))
+        status, _, err = judged(short, "probe")
         self.assertEqual(status, antenna.NOT_CHECKED)
         self.assertIn("lacks 1 of the 31 antenna rules: Ant.i", err)
 
     def test_other_top_cell_fails(self):
-        status, _, err = judged(CASES / "antenna_clean.lyrdb", "reset_stack")
+        status, _, err = judged(self.clean, "reset_stack")
         self.assertEqual(status, antenna.NOT_CHECKED)
         self.assertIn("top cell 'probe', not 'reset_stack'", err)
 
     def test_item_without_rule_fails(self):
-        text = (CASES / "antenna_one_violation.lyrdb").read_text()
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "norule.lyrdb"
-            path.write_text(text.replace("<category>'Ant.b_Metal1'</category>", "<category/>"))
-            status, _, err = judged(path, "probe")
+        text = self.one.read_text().replace("<category>'Ant.b_Metal1'</category>", "<category/>")
+        status, _, err = judged(self.reports.write("norule.lyrdb", text), "probe")
         self.assertEqual(status, antenna.NOT_CHECKED)
         self.assertIn("item 1 without a rule", err)
 
     def test_item_without_shape_still_fails(self):
-        text = (CASES / "antenna_one_violation.lyrdb").read_text()
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "noshape.lyrdb"
-            path.write_text(text.replace("<value>polygon: (0.9,0;0.9,1;1.1,1;1.1,0)</value>", ""))
-            status, out, _ = judged(path, "probe")
+        text = self.one.read_text().replace("<value>polygon: (0.9,0;0.9,1;1.1,1;1.1,0)</value>", "")
+        status, out, _ = judged(self.reports.write("noshape.lyrdb", text), "probe")
         self.assertEqual(status, antenna.VIOLATIONS)
         self.assertIn("Ant.b_Metal1 1 marker, first at no shape given", out)
 
     def test_failed_runner_with_clean_report_fails(self):
-        status, _, err = judged(CASES / "antenna_clean.lyrdb", "probe", status=1, log="runner.log")
+        status, _, err = judged(self.clean, "probe", status=1, log="runner.log")
         self.assertEqual(status, antenna.NOT_CHECKED)
         self.assertIn("exit status 1 though its report is clean", err)
 
@@ -201,7 +236,7 @@ class Runner(unittest.TestCase):
         environment = stand_in_kit(self.folder.name, "import sys\nsys.exit(0)\n")
         stale = antenna.report_path(self.gds, "probe", self.path / "run")
         stale.parent.mkdir()
-        stale.write_text((CASES / "antenna_clean.lyrdb").read_text())
+        stale.write_text(report_text())
         status, _, err = checked(self.argv(), environment)
         self.assertEqual(status, antenna.NOT_CHECKED)
         self.assertIn("is missing", err)
