@@ -5,7 +5,7 @@ VIEW := design/clock_receiver.json
 LEAVES := inverter precharge front_end dac_unit dac_dummy reset_stack bias charge_pump vauto_cap
 DRAWN := inverter precharge front_end dac_unit dac_dummy reset_stack bias charge_pump vauto_cap clock_receiver
 
-NETLISTER := potlock/netlist.py potlock/design.py potlock/layout/blocks.py
+NETLISTER := potlock/netlist.py potlock/design.py
 TILER := $(wildcard potlock/layout/*.py) potlock/design.py
 
 SPICE := $(LEAVES:%=build/spice/%.spice) build/spice/clock_receiver.spice

@@ -30,9 +30,23 @@ UNITS_PER_ROW = 8
 # the kit's drawing grid
 GRID_NM = 5
 
+# widest finger of the vauto capacitor in nm, which keeps a 30 um capacitor near square
+WIDEST_FINGER = 10000
+
 
 class DesignError(ValueError):
     pass
+
+
+def fingers(width):
+    """Equal fingers on the drawing grid, as few as keep each within WIDEST_FINGER; the netlister and
+    the tiler both split the vauto capacitor this way, so that LVS compares finger to finger."""
+    if width <= 0 or width % GRID_NM:
+        raise ValueError(f"width {width} nm is not a positive multiple of the {GRID_NM} nm grid")
+    count = -(-width // WIDEST_FINGER)
+    while width % (count * GRID_NM):
+        count += 1
+    return [width // count] * count
 
 
 class Device:

@@ -93,11 +93,9 @@ def charge_pump(view):
 
 def vauto_cap(view):
     # one line a finger, as the tiler draws them
-    from .layout.blocks import fingers
-
     cap = view.device("vauto_cap", "cap")
     return [mos(f"cap{index}", "vss", "vauto", "vss", "vss", design.Device(cap.model, width / 1000, cap.l))
-            for index, width in enumerate(fingers(cap.w_nm))]
+            for index, width in enumerate(design.fingers(cap.w_nm))]
 
 
 def clock_receiver(view):

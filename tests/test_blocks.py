@@ -114,22 +114,22 @@ class Pins(unittest.TestCase):
 
 class Fingers(unittest.TestCase):
     def test_widest_finger_is_the_limit(self):
-        self.assertEqual(blocks.fingers(blocks.WIDEST_FINGER), [blocks.WIDEST_FINGER])
-        self.assertEqual(blocks.fingers(blocks.WIDEST_FINGER + 5), [3335, 3335, 3335])
+        self.assertEqual(design.fingers(design.WIDEST_FINGER), [design.WIDEST_FINGER])
+        self.assertEqual(design.fingers(design.WIDEST_FINGER + 5), [3335, 3335, 3335])
 
     def test_equal_fingers_on_the_grid(self):
-        self.assertEqual(blocks.fingers(30000), [10000, 10000, 10000])
-        self.assertEqual(blocks.fingers(4000), [4000])
+        self.assertEqual(design.fingers(30000), [10000, 10000, 10000])
+        self.assertEqual(design.fingers(4000), [4000])
         for width in (20000, 24000, 30005, 12345):
-            parts = blocks.fingers(width)
+            parts = design.fingers(width)
             self.assertEqual(sum(parts), width)
             self.assertEqual(len(set(parts)), 1)
-            self.assertTrue(all(part % 5 == 0 and part <= blocks.WIDEST_FINGER for part in parts))
+            self.assertTrue(all(part % 5 == 0 and part <= design.WIDEST_FINGER for part in parts))
 
     def test_off_grid_or_empty_width_refused(self):
         for width in (0, -5, 10002):
             with self.assertRaises(ValueError, msg=width):
-                blocks.fingers(width)
+                design.fingers(width)
 
     def test_split_capacitor_adds_up(self):
         view = design.load()

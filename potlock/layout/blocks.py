@@ -2,30 +2,18 @@
 
 import klayout.db as kdb
 
+from .. import design
 from . import tech
 from .canvas import Canvas
 from .cells import MARGIN, nwell
-from .mos import DOWN, GRID, STUB, UP, Stack, device_clearance, snap_up, tap, tap_height
+from .mos import DOWN, STUB, UP, Stack, device_clearance, snap_up, tap, tap_height
 
 CELLS = ("bias", "charge_pump", "vauto_cap")
-
-# widest finger of the vauto capacitor in nm, which keeps a 30 um capacitor near square
-WIDEST_FINGER = 10000
 
 RAILS = {"n": "vss", "p": "vdd"}
 
 # farthest diffusion from its tap rail, NMOS and PMOS
 LATCH_UP = {"n": "LU.b", "p": "LU.a"}
-
-
-def fingers(width):
-    """Equal fingers on the drawing grid, as few as keep each within WIDEST_FINGER."""
-    if width <= 0 or width % GRID:
-        raise ValueError(f"width {width} nm is not a positive multiple of the {GRID} nm grid")
-    count = -(-width // WIDEST_FINGER)
-    while width % (count * GRID):
-        count += 1
-    return [width // count] * count
 
 
 def spacing_faults(metal, space):
@@ -241,7 +229,7 @@ def charge_pump(layout, view):
 
 def vauto_cap(layout, view):
     cap = view.device("vauto_cap", "cap")
-    widths = fingers(cap.w_nm)
+    widths = design.fingers(cap.w_nm)
     block = Block(layout, "vauto_cap", ["vauto"])
     stack = block.add("n", Stack("n", widths[0], [cap.l_nm] * len(widths), [DOWN] * (len(widths) + 1)))
     block.draw()
