@@ -14,15 +14,15 @@ class Bench(unittest.TestCase):
     def test_committed_code_or_the_trial_code(self):
         committed = codes.load()
         for corner in CORNERS:
-            self.assertEqual(free_running.setting(corner, {}),
+            self.assertEqual(free_running.setting(corner),
                              (committed[corner]["code"], committed[corner]["vauto"]))
-        self.assertEqual(free_running.setting("tt", {"SIGNOFF_CODE": "33"})[0], 33)
-        self.assertEqual(free_running.setting("tt", {"SIGNOFF_CODE": "16.0"})[0], 16)
-        for garbled in ("16.5", "sixteen", "0", "64"):
-            with self.assertRaises((free_running.BenchError, ValueError), msg=garbled):
-                free_running.setting("tt", {"SIGNOFF_CODE": garbled})
+        self.assertEqual(free_running.setting("tt", 33), (33, committed["tt"]["vauto"]))
+        self.assertEqual(free_running.setting("tt", 33, 0.45), (33, 0.45))
+        for garbled in (0, 64):
+            with self.assertRaises(free_running.BenchError, msg=garbled):
+                free_running.setting("tt", garbled)
         with self.assertRaises(free_running.BenchError):
-            free_running.setting("nocorner", {})
+            free_running.setting("nocorner")
 
     def test_deck_sets_no_seed(self):
         text = free_running.deck(1.2, 17, 0.6, "header.spice", "cells.spice").lower()
@@ -39,13 +39,16 @@ class Bench(unittest.TestCase):
                 free_running.frequency(broken)
 
     def test_failing_simulation_exits_nonzero(self):
-        environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
-                       "SIGNOFF_DIR": tempfile.gettempdir()}
-        with mock.patch.dict(free_running.os.environ, environment), \
+        with tempfile.TemporaryDirectory() as folder, \
                 mock.patch.object(free_running.spice, "run", side_effect=spice.SpiceError("ngspice failed")), \
                 contextlib.redirect_stderr(io.StringIO()), contextlib.redirect_stdout(io.StringIO()) as out:
-            self.assertNotEqual(free_running.main([]), 0)
+            self.assertNotEqual(free_running.main(["--corner", "tt", "--folder", folder]), 0)
         self.assertNotIn("frequency_ghz", out.getvalue())
+
+    def test_unknown_corner_exits_nonzero(self):
+        with contextlib.redirect_stderr(io.StringIO()) as err:
+            self.assertEqual(free_running.main(["--corner", "nocorner"]), 2)
+        self.assertIn("not a corner", err.getvalue())
 
 
 if __name__ == "__main__":
