@@ -14,9 +14,11 @@ Lock bench
 ``python -m potlock.benches.lock`` is a command bench of signoff on
 ``clock_receiver``, run once for each corner on the extracted netlist. It
 starts cold, with ``vauto`` at 0 V, and runs for 150 ns and 67 periods with a
-10 ps step. A run at tt on the schematic with a 2 ps step gave the same counts,
-every pulse-to-edge delay within 0.4 ps, a spread of 2.19 ps against 2.24 ps
-and the same supply current, in four times the run time.
+10 ps step. The step was checked once with ``python -m potlock.benches.lock
+--corner tt --step-ps 2`` on the schematic of commit 15a963f at the sizing's
+code 17. Against the 10 ps run it gave the same counts, every pulse-to-edge
+delay within 0.4 ps, a spread of 2.19 ps against 2.24 ps and the same supply
+current, in four times the run time.
 
 The counters (``potlock/benches/counters.py``) count the input pulses and
 the rising edges of ``out`` over one window of exactly 64 periods, opening
@@ -119,8 +121,9 @@ Free-running bench
 ``python -m potlock.benches.free_running`` runs the ring with no light,
 ``in`` started at 0 V and ``vauto`` held by a source on ``xdut.vauto`` at the
 value that ``design/codes.json`` records for the corner. It counts 20 periods
-of ``reset`` from its fifth rising edge in a 30 ns run with a 10 ps step,
-which gave 1.342 GHz at tt against 1.344 GHz with a 2 ps step.
+of ``reset`` from its fifth rising edge in a 30 ns run with a 10 ps step.
+On the extracted netlist of commit 15a963f at tt and the sizing's code 17,
+that step gave 1.342 GHz against 1.344 GHz with a 2 ps step.
 
 signoff runs only benches that a row of the specification uses, so ``make
 band-check`` runs this bench at every corner on the netlist that ``signoff
@@ -186,8 +189,8 @@ misses. Codes come in pairs with the same number of units (code0 and code1
 weigh one unit each), and one unit moves the dark ring by 0.4 GHz to 0.8 GHz
 on the extracted netlist, more than the band is wide (design review T1). At ss
 and 1.14 V even code 63 runs below the band. The extracted ring is slower than
-the model's, by 23 % at tt and the sizing's code 17 (1.34 GHz against
-1.74 GHz). Extraction adds 40 fF of wiring on ``tail`` and 4 fF on ``reset``,
+the model's, by 23 % at tt and the sizing's code 17 (1.34 GHz in that run
+against the view's 1.74 GHz). Extraction adds 40 fF of wiring on ``tail`` and 4 fF on ``reset``,
 but no run has yet separated the causes of the difference.
 
 Quarter-width precharge

@@ -11,15 +11,16 @@ layout.
 Floorplan
 ---------
 
-The macro is 24.8 um wide and 35.5 um high, 880 um2 by its bounding box.
+The macro is 24.8 um wide and 35.5 um high, 880 um2 by its bounding box as
+signoff's LVS reports it in the CI run of commit 59e1ba6.
 The DAC array, ``reset_stack``, fills the bottom with four rows of eight units
 and a dummy at each row end. Its Metal3 spines for ``tail``, ``nbias`` and the
 six code bits run up its left side, with the ``vss`` spine on Metal1 beyond
 them.
 
 The front end sits above the spines at the macro's left edge, with its tail
-exit straight over the ``tail`` spine. Its guard ring is 5.2 um by 7.9 um and
-holds INV1, the precharge cell upside down on INV1's vdd rail, and the reset
+exit straight over the ``tail`` spine. Its guard ring, 5.2 um by 7.9 um in the
+guard-ring check's report of that run, holds INV1, the precharge cell upside down on INV1's vdd rail, and the reset
 NMOS under the precharge, so that the precharge's drain stub runs straight
 down onto the reset NMOS's drain. INV2 to INV4 form a row just above the ring.
 
@@ -116,7 +117,9 @@ only ``in``, ``n1``, ``reset``, ``tail``, ``vauto``, ``vdd``, ``vss`` and the
 precharge's inner node over its inside. The kit's antenna rules report no
 marker on the macro.
 
-The wiring capacitance that extraction puts on ``in`` is 1.6 fF, against the
+Summed over the Cw capacitors of the extracted netlist that signoff's
+extraction wrote for commit 160c001, the wiring capacitance on ``in`` is
+1.6 fF, against the
 0.5 fF that the equation model assumes for the wire. ``tail`` carries 40 fF of
 wiring and ``reset`` 4 fF. The extracted ring runs slower than the model
 predicts ("Benches"), and these wires are the first suspects, though no run
