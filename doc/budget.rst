@@ -120,3 +120,42 @@ jitter bench's step is the largest item, so its trnoise step from the .noise
 bandwidth and its run length are the next things to measure. Of the test
 stage, the fresh sizing run and the slope-sign fault's second accuracy run
 are the largest parts we could shorten.
+
+Sizing run
+----------
+
+A fresh sizing run (``python -m potlock size --workers 1``) now shares the
+work that it used to repeat, and every figure of the view it writes is the
+same to the last bit. One cache per device table keeps each corner's delay
+tables, current grids and locks, so that choices that differ only in the
+reference share the precharge's tables, and the final evaluation and the
+predictions find the search's locks. The rise of ``in`` reads neither the
+code nor the reset branch, so each rise is worked out once for every code
+that scans it, and a locked cycle stops its tail rounds once a round leaves
+the tail where it found it. The cycle's root finding, interpolation and
+pulse shape call brentq's C loop directly or repeat numpy's arithmetic in
+plain Python, and the delay table looks up all the currents of a step at
+once. The model's unit tests hold each of these to the form it replaces.
+The times below are whole-process figures of that command on our shared
+development machine, which had other jobs running on most of its eight
+cores, so the commit's code took about twice as long as in the earlier run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Runs
+     - Wall time, median
+     - Range
+   * - commit 74e5e81
+     - the earlier single run
+     - 649 s (10 min 49 s)
+     -
+   * - commit 74e5e81
+     - two, a third stopped by the time limit
+     - 1384 s
+     - 1239 s to 1528 s
+   * - with the shared cache
+     - three, after one run to warm up
+     - 50 s
+     - 46 s to 57 s

@@ -1,10 +1,16 @@
 """Equation model of the injection-locked integrating receiver."""
 
+import ast
+import inspect
 import math
+import textwrap
+from bisect import bisect_right
 
 import numpy as np
 import sympy as sp
 from scipy.optimize import brentq
+from scipy.optimize._zeros import _brentq
+from sympy.core.function import AppliedUndef
 
 # photodiode and stimulus of the specification
 PHOTODIODE_F = 10e-15
@@ -24,6 +30,8 @@ DELAY_STEP_S = 0.25e-12
 # pulses for the lit delay: from STEP_START_V below Vm to these heights above it, V
 STEP_START_V = 0.1
 STEP_LEVELS = np.geomspace(0.03, 0.9, 12)
+LOG_SLOPES = np.log(DELAY_SLOPES).tolist()
+LOG_LEVELS = np.log(STEP_LEVELS).tolist()
 
 q, c, i_pre, i_dac, photo, noise = sp.symbols("Q C I_pre I_dac RP v_n", real=True)
 delay_rise, delay_fall, vdd, vm = sp.symbols("d_r d_f V_dd V_m", positive=True)
@@ -67,6 +75,8 @@ EQUATIONS = {
     # the charge that lifts vauto to the locked value, over the pump's current halfway there
     "ramp": q / i_pump,
     "ripple": i_pump * t_high / c_vauto,
+    # a pulse of optical energy E on a photodiode of responsivity R
+    "optical_swing": sp.Symbol("R", positive=True) * sp.Symbol("E", positive=True) / c,
 }
 EQUATIONS["jitter"] = noise / sp.Abs(EQUATIONS["slope_rise"])
 
@@ -83,11 +93,73 @@ FUNCTIONS = {
     "dark_period": sp.lambdify((delay_rise, elapsed, delay_fall, v_from, i_pre, c, vm), dark_period, "numpy"),
     "ramp": sp.lambdify((q, i_pump), EQUATIONS["ramp"], "numpy"),
     "ripple": sp.lambdify((i_pump, t_high, c_vauto), EQUATIONS["ripple"], "numpy"),
+    "optical_swing": sp.lambdify((sp.Symbol("R", positive=True), sp.Symbol("E", positive=True), c),
+                                 EQUATIONS["optical_swing"], "numpy"),
 }
+
+
+def exponential(x):
+    return float(np.exp(x))
+
+
+# The falling edge is solved one moment at a time, where numpy's scalar arithmetic costs more than the sum.
+# These print the same code as FUNCTIONS and keep numpy's exp, whose last bit can differ from math.exp's.
+SCALAR = {name: sp.lambdify(FALL, EQUATIONS[name], [{"exp": exponential}, "numpy"])
+          for name in ("fall_level", "tail_level", "fall_slope")}
+SCALAR["tail_sink"] = sp.lambdify((v_from, i_dac, elapsed, c_tail), EQUATIONS["tail_sink"],
+                                  [{"exp": exponential}, "numpy"])
+
+
+def split_over(function, free):
+    """A lambdified function as a maker over its other arguments, which returns a function of `free`.
+
+    The maker works out once every part of the code that does not involve `free`, so that a solver that
+    calls the result many times pays only for the rest. Both are the lambdified code itself, taken apart,
+    so every operation and its order stay as sympy printed them.
+    """
+    definition = ast.parse(textwrap.dedent(inspect.getsource(function))).body[0]
+    (statement,) = definition.body
+    held = []
+
+    def involves(node):
+        return any(isinstance(inner, ast.Name) and inner.id == free for inner in ast.walk(node))
+
+    class Hold(ast.NodeTransformer):
+        def visit(self, node):
+            if isinstance(node, ast.expr) and not isinstance(node, (ast.Name, ast.Constant)) and not involves(node):
+                held.append(f"    held{len(held)} = {ast.unparse(node)}")
+                return ast.Name(f"held{len(held) - 1}", ast.Load())
+            return self.generic_visit(node)
+
+    rest = ast.unparse(Hold().visit(statement.value))
+    others = ", ".join(argument.arg for argument in definition.args.args if argument.arg != free)
+    namespace = dict(function.__globals__)
+    exec("\n".join([f"def maker({others}):", *held, f"    return lambda {free}: {rest}"]), namespace)
+    return namespace["maker"]
+
+
+# v(in) on the falling edge as a function of the time since `reset` rose, for one top, tail and DAC current
+FALL_LEVEL_OVER_TIME = split_over(SCALAR["fall_level"], elapsed.name)
 
 TAIL_ROUNDS = 4
 INVERSION_SPAN_V = 0.15
 FLOOR_V = 0.02
+
+
+# The delay table steps INV1 and INV2 a few thousand times, and numpy's overhead on each current look-up
+# costs more than the look-up. So the table evaluates the node equations with each drive current as a
+# symbol, and looks up all the currents of one step at once.
+NODES = ("node_n1", "node_reset")
+NODE_CALLS = sorted(set().union(*(EQUATIONS[name].atoms(AppliedUndef) for name in NODES)), key=sp.default_sort_key)
+NODE_CURRENTS = sp.symbols(f"drive0:{len(NODE_CALLS)}")
+NODE_FUNCTIONS = [sp.lambdify((*NODE_CURRENTS, c1, c2), EQUATIONS[name].subs(dict(zip(NODE_CALLS, NODE_CURRENTS))),
+                              "numpy") for name in NODES]
+NODE_ARGUMENTS = [(call.func.__name__, sp.lambdify((v_in, v_n1, v_reset, vdd), call.args, "numpy"))
+                  for call in NODE_CALLS]
+RESET_CALLS = [index for index, call in enumerate(NODE_CALLS) if EQUATIONS["node_reset"].has(call)]
+
+# where INV1's node does not see INV2 or its load, receivers that differ only there share INV1's path
+INV1_ALONE = not EQUATIONS["node_n1"].has(v_reset, c2)
 
 
 def inverter_nodes(n_function, p_function):
@@ -117,6 +189,27 @@ def pulse_charge(t, charge, half=PULSE_HALF_S):
     return charge * np.where(x <= 1, x * x / 2, 1 - (2 - x) ** 2 / 2)
 
 
+# The cycle asks for one moment at a time, and numpy's overhead on a scalar costs more than the sum.
+# These repeat the array forms' arithmetic step for step, so that they return the same bits.
+
+def pulse_current_at(t, charge, half=PULSE_HALF_S):
+    """pulse_current at one moment, as a float."""
+    peak = charge / half
+    if t <= half:
+        value = peak * min(max(t / half, 0.0), 1.0)
+    else:
+        value = peak * min(max(2 - t / half, 0.0), 1.0)
+    return float(value * (t >= 0) * (t <= 2 * half))
+
+
+def pulse_charge_at(t, charge, half=PULSE_HALF_S):
+    """pulse_charge at one moment, as a float."""
+    x = min(max(t / half, 0.0), 2.0)
+    if x <= 1:
+        return float(charge * (x * x / 2))
+    return float(charge * (1 - (2 - x) ** 2 / 2))
+
+
 class Devices:
     """Interpolated device data of one corner."""
 
@@ -132,6 +225,10 @@ class Devices:
         self.vds = np.asarray(table["vds"], dtype=float)
         self._grids = {}
 
+        # searching the inner points alone gives the cell's row and column already clipped to the grid
+        self._vgs_inner, self._vds_inner = self.vgs[1:-1], self.vds[1:-1]
+        self._vgs_step, self._vds_step = self.vgs[1:] - self.vgs[:-1], self.vds[1:] - self.vds[:-1]
+
     def data(self, kind, length):
         lengths = self.entry[kind]
         for key in lengths:
@@ -141,18 +238,39 @@ class Devices:
 
     def current(self, kind, width, length, vgs, vds):
         """Drain current magnitude in A, bilinear in the table; vgs and vds as magnitudes."""
+        return self.lookup(self.corners(kind, length), width, vgs, vds)
+
+    def corners(self, kind, length):
+        """The four corners of every cell of one device's table, each flattened, so that one index picks them."""
         key = (kind, float(length))
         if key not in self._grids:
-            self._grids[key] = np.asarray(self.data(kind, length)["id"], dtype=float)
-        grid = self._grids[key]
-        vgs = np.clip(np.asarray(vgs, dtype=float), self.vgs[0], self.vgs[-1])
-        vds = np.clip(np.asarray(vds, dtype=float), self.vds[0], self.vds[-1])
-        row = np.clip(np.searchsorted(self.vgs, vgs) - 1, 0, len(self.vgs) - 2)
-        column = np.clip(np.searchsorted(self.vds, vds) - 1, 0, len(self.vds) - 2)
-        across = (vgs - self.vgs[row]) / (self.vgs[row + 1] - self.vgs[row])
-        down = (vds - self.vds[column]) / (self.vds[column + 1] - self.vds[column])
-        value = ((1 - across) * (1 - down) * grid[row, column] + across * (1 - down) * grid[row + 1, column]
-                 + (1 - across) * down * grid[row, column + 1] + across * down * grid[row + 1, column + 1])
+            grid = np.asarray(self.data(kind, length)["id"], dtype=float)
+            self._grids[key] = (grid[:-1, :-1].ravel(), grid[1:, :-1].ravel(), grid[:-1, 1:].ravel(),
+                                grid[1:, 1:].ravel())
+        return self._grids[key]
+
+    def stack(self, devices, lanes):
+        """Corners, widths and offsets for lookup of several devices at once, each over this many lanes."""
+        tables = [self.corners(kind, length) for kind, _, length in devices]
+        corners = tuple(np.concatenate(parts) for parts in zip(*tables))
+        sizes = np.cumsum([0] + [len(table[0]) for table in tables[:-1]])
+        widths = np.repeat([width for _, width, _ in devices], lanes)
+        return corners, widths, np.repeat(sizes, lanes)
+
+    def lookup(self, corners, width, vgs, vds, offset=None):
+        low_low, high_low, low_high, high_high = corners
+        vgs = np.minimum(np.maximum(np.asarray(vgs, dtype=float), self.vgs[0]), self.vgs[-1])
+        vds = np.minimum(np.maximum(np.asarray(vds, dtype=float), self.vds[0]), self.vds[-1])
+        row = np.searchsorted(self._vgs_inner, vgs)
+        column = np.searchsorted(self._vds_inner, vds)
+        across = (vgs - self.vgs[row]) / self._vgs_step[row]
+        down = (vds - self.vds[column]) / self._vds_step[column]
+        index = row * len(self._vds_step) + column
+        if offset is not None:
+            index += offset
+        rest_across, rest_down = 1 - across, 1 - down
+        value = (rest_across * rest_down * low_low[index] + across * rest_down * high_low[index]
+                 + rest_across * down * low_high[index] + across * down * high_high[index])
         return width * np.maximum(value, 0.0)
 
     def transconductance(self, kind, width, length, vgs, vds, step=0.01):
@@ -166,6 +284,53 @@ class Devices:
         """Gate capacitance halfway through a transition."""
         entry = self.data(kind, length)
         return width * (float(entry["cgg_off"]) + float(entry["cgg_on"])) / 2
+
+
+# The cycle solves two edges and reads five tables for every start it tries, one value at a time. There
+# scipy's brentq spends more in its wrapper, which tests every value for NaN with numpy, than in its loop,
+# and numpy's interp more in its set-up than in its arithmetic. So root calls brentq's C loop directly,
+# and interpolate repeats interp's arithmetic step for step; both return the same bits as the originals.
+
+BRENT_RTOL = 4 * np.finfo(float).eps
+BRENT_ITERATIONS = 100
+
+
+def root(function, low, high, xtol):
+    """brentq(function, low, high, xtol) through its C loop; function must raise on NaN itself."""
+    return _brentq(function, low, high, xtol, BRENT_RTOL, BRENT_ITERATIONS, (), False, True)
+
+
+def spaced(start, stop, count):
+    """np.linspace for two floats, as a list of floats, since numpy's scalars would carry their slower
+    arithmetic into every run of the cycle."""
+    division = count - 1
+    step = (stop - start) / division
+    if step == 0:
+        values = [index / division * (stop - start) + start for index in range(count)]
+    else:
+        values = [index * step + start for index in range(count)]
+    values[-1] = stop
+    return values
+
+
+def interpolate(x, points, values):
+    """np.interp at one point, over lists."""
+    if math.isnan(x):
+        return x
+    index = bisect_right(points, x) - 1
+    if index < 0:
+        return values[0]
+    if index == len(points) - 1 or points[index] == x:
+        return values[index]
+    slope = (values[index + 1] - values[index]) / (points[index + 1] - points[index])
+    result = slope * (x - points[index]) + values[index]
+
+    # numpy's retry where one side gives NaN
+    if math.isnan(result):
+        result = slope * (x - points[index + 1]) + values[index + 1]
+        if math.isnan(result) and values[index] == values[index + 1]:
+            result = values[index]
+    return result
 
 
 def bisect(function, low, high, steps=32):
@@ -191,19 +356,34 @@ class Receiver:
     """The receiver of one sizing view at one corner."""
 
     def __init__(self, view, table, corner, cache=None):
+        """One cache serves receivers on one device table, which its keys do not name."""
         self.view = view
         self.cache = {} if cache is None else cache
         self.devices = Devices(table, corner)
         self.corner = corner
         self.vdd = self.devices.vdd
         self.weights = view.weights
+        self._recharge_by_level = {}
         self._inverter()
         self._capacitance()
         self._bias()
         self._grids()
 
+        # everything a locked cycle reads, so that receivers that differ only elsewhere share their locks
+        arrays = (self.vauto_grid, self.precharge_grid, self.level_grid, self.recharge_grid, self.discharge_grid,
+                  self.duty_grid, self.delay_rise_table, self.delay_fall_table, self.lag_rise_table,
+                  self.lag_fall_table, self.delay_step_table, self.lag_step_table)
+        self.identity = (self.vdd, self.vm, self.c_in, self.c_tail, self.g_reset, tuple(self.weights),
+                         *(np.ascontiguousarray(array, dtype=float).tobytes() for array in arrays))
+
+        # and what the rise before the fall reads
+        self._rise_identity = (self.c_in, self.vm, self.delay_step_table.tobytes(), self.lag_step_table.tobytes())
+
     def device(self, cell, name):
         return self.view.device(cell, name)
+
+    def geometry(self, *devices):
+        return tuple((device.kind, device.w, device.l) for device in (self.device(*name) for name in devices))
 
     def current(self, cell, name, vgs, vds):
         device = self.device(cell, name)
@@ -256,11 +436,19 @@ class Receiver:
                         + junction("charge_pump", "psource") + junction("charge_pump", "nsource") + WIRE_VAUTO_F)
         self.c_vauto_fixed = (junction("charge_pump", "psource") + junction("charge_pump", "nsource")
                               + WIRE_VAUTO_F)
-        key = (self.corner, round(self.c_n1 * 1e21), round(self.c_reset * 1e21), self.vm, self.gm)
+        key = ("delays", self.corner, round(self.c_n1 * 1e21), round(self.c_reset * 1e21), self.vm, self.gm,
+               self.geometry(("inverter", "n"), ("inverter", "p"), ("precharge", "switch"), ("front_end", "reset")))
         if key not in self.cache:
             self.cache[key] = self._delays()
         (self.delay_rise_table, self.delay_fall_table, self.lag_rise_table, self.lag_fall_table,
          self.delay_step_table, self.lag_step_table) = self.cache[key]
+
+        # the tables as lists, for interpolate
+        self._log_delay_rise = np.log(self.delay_rise_table).tolist()
+        self._log_delay_fall = np.log(self.delay_fall_table).tolist()
+        self._log_delay_step = np.log(self.delay_step_table).tolist()
+        self._lag_rise, self._lag_fall = self.lag_rise_table.tolist(), self.lag_fall_table.tolist()
+        self._lag_step = self.lag_step_table.tolist()
 
     def _delays(self):
         """Crossing delay against the slope of `in`, rising and falling, by integrating INV1 and INV2."""
@@ -306,27 +494,63 @@ class Receiver:
                            float(table.data("n", reset_device.l)["vth"]))]
         crossed = [np.full(slopes.shape, np.nan) for _ in levels]
 
+        # every current of the node equations in one look-up, each call over all lanes, or those of INV2 alone
+        devices = {"I_n": ("n", n.w, n.l), "I_p": ("p", p.w, p.l)}
+        lanes = len(slopes)
+        stacked = table.stack([devices[name] for name, _ in NODE_ARGUMENTS], lanes)
+        reset_stacked = table.stack([devices[NODE_ARGUMENTS[index][0]] for index in RESET_CALLS], lanes)
+
+        def currents(v, n1_now, reset_now, calls, stacked):
+            inputs = [NODE_ARGUMENTS[index][1](v, n1_now, reset_now, vdd) for index in calls]
+            found = table.lookup(stacked[0], stacked[1], np.concatenate([gate for gate, _ in inputs]),
+                                 np.concatenate([drain for _, drain in inputs]), stacked[2])
+            values = [None] * len(NODE_CALLS)
+            for part, index in enumerate(calls):
+                values[index] = found[part * lanes:(part + 1) * lanes]
+            return values
+
+        def derivative(v, n1_now, reset_now):
+            values = currents(v, n1_now, reset_now, range(len(NODE_CALLS)), stacked)
+            return [function(*values, self.c_n1, self.c_reset) for function in NODE_FUNCTIONS]
+
+        def reset_derivative(v, n1_now, reset_now):
+            values = currents(v, n1_now, reset_now, RESET_CALLS, reset_stacked)
+            return NODE_FUNCTIONS[NODES.index("node_reset")](*values, self.c_n1, self.c_reset)
+
         # slow ramps take longer steps, as their nodes move slowly
         step = DELAY_STEP_S * np.sqrt(np.maximum(1.0, np.where(pulsed, 1.0, 2e9 / np.abs(slopes))))
         time = np.zeros_like(slopes)
+
+        # INV1's drive and node at each step's second stage and end, as far as a receiver has stepped them
+        key = ("inv1 path", self.corner, vm, self.c_n1, self.geometry(("inverter", "n"), ("inverter", "p")))
+        path = self.cache.setdefault(key, []) if INV1_ALONE else []
+
+        # each step starts where the last one's second stage looked, so its drive is known already
+        now = drive(time)
+        steps_done = 0
         while np.isnan(crossed[-1]).any():
             if (time > lead + 5e-9).any():
                 raise ModelError(f"{self.corner}: reset never switched in the delay table")
-
-            def derivative(at, n1_now, reset_now):
-                v = drive(at)
-                return (node_n1(v, n1_now, reset_now, self.c_n1, self.c_reset, vdd),
-                        node_reset(v, n1_now, reset_now, self.c_n1, self.c_reset, vdd))
-
-            first = derivative(time, n1, reset)
-            second = derivative(time + step, n1 + step * first[0], reset + step * first[1])
-            new_n1 = n1 + step * (first[0] + second[0]) / 2
-            new_reset = reset + step * (first[1] + second[1]) / 2
+            if steps_done < len(path):
+                later, n1_middle, new_n1 = path[steps_done]
+                first_reset = reset_derivative(now, n1, reset)
+                second_reset = reset_derivative(later, n1_middle, reset + step * first_reset)
+            else:
+                later = drive(time + step)
+                first = derivative(now, n1, reset)
+                n1_middle = n1 + step * first[0]
+                second = derivative(later, n1_middle, reset + step * first[1])
+                new_n1 = n1 + step * (first[0] + second[0]) / 2
+                first_reset, second_reset = first[1], second[1]
+                path.append((later, n1_middle, new_n1))
+            steps_done += 1
+            new_reset = reset + step * (first_reset + second_reset) / 2
             for index, level in enumerate(levels):
                 passed = np.isnan(crossed[index]) & np.where(rising, new_reset >= level, new_reset <= level)
-                fraction = (level - reset) / np.where(new_reset == reset, 1.0, new_reset - reset)
-                crossed[index] = np.where(passed, time + fraction * step, crossed[index])
-            n1, reset, time = new_n1, new_reset, time + step
+                if passed.any():
+                    fraction = (level - reset) / np.where(new_reset == reset, 1.0, new_reset - reset)
+                    crossed[index] = np.where(passed, time + fraction * step, crossed[index])
+            n1, reset, time, now = new_n1, new_reset, time + step, later
 
         delays = crossed[0] - lead
         lags = np.maximum(crossed[1] - crossed[0], 0.0)
@@ -335,21 +559,27 @@ class Receiver:
 
     def delay(self, slope):
         """Delay from `in` crossing Vm to `reset` crossing half the supply, for a ramp of this slope in V/s."""
-        table = self.delay_rise_table if slope > 0 else self.delay_fall_table
+        table = self._log_delay_rise if slope > 0 else self._log_delay_fall
         size = min(max(abs(slope), DELAY_SLOPES[0]), DELAY_SLOPES[-1])
-        return float(np.exp(np.interp(np.log(size), np.log(DELAY_SLOPES), np.log(table))))
+        return exponential(interpolate(float(np.log(size)), LOG_SLOPES, table))
 
     def delay_lit(self, height):
         """Delay from `in` crossing Vm to `reset` at half the supply when a pulse lifts `in` this far above Vm."""
-        size = min(max(height, STEP_LEVELS[0]), STEP_LEVELS[-1])
-        return (float(np.exp(np.interp(np.log(size), np.log(STEP_LEVELS), np.log(self.delay_step_table)))),
-                float(np.interp(np.log(size), np.log(STEP_LEVELS), self.lag_step_table)))
+        size = float(np.log(min(max(height, STEP_LEVELS[0]), STEP_LEVELS[-1])))
+        return (exponential(interpolate(size, LOG_LEVELS, self._log_delay_step)),
+                interpolate(size, LOG_LEVELS, self._lag_step))
 
     def lag(self, slope):
         """Time from `reset` at half the supply until the branch it turns off stops conducting."""
-        table = self.lag_rise_table if slope > 0 else self.lag_fall_table
+        table = self._lag_rise if slope > 0 else self._lag_fall
         size = min(max(abs(slope), DELAY_SLOPES[0]), DELAY_SLOPES[-1])
-        return float(np.interp(np.log(size), np.log(DELAY_SLOPES), table))
+        return interpolate(float(np.log(size)), LOG_SLOPES, table)
+
+    def switching(self, slope):
+        """delay and lag of one slope together."""
+        size = float(np.log(min(max(abs(slope), DELAY_SLOPES[0]), DELAY_SLOPES[-1])))
+        delays, lags = (self._log_delay_rise, self._lag_rise) if slope > 0 else (self._log_delay_fall, self._lag_fall)
+        return exponential(interpolate(size, LOG_SLOPES, delays)), interpolate(size, LOG_SLOPES, lags)
 
     # bias reference and pump
 
@@ -392,8 +622,20 @@ class Receiver:
 
     def unit(self, v_tail):
         vdd, gate = self.vdd, self.v_nbias
-        middle = bisect(lambda v: self.current("dac_unit", "source", gate, v)
-                        - self.current("dac_unit", "switch", vdd - v, v_tail - v), np.zeros_like(v_tail), v_tail)
+        v_tail = np.asarray(v_tail, dtype=float)
+
+        # the discharge grid asks this a thousand times, so both devices are looked up at once
+        lanes = v_tail.size
+        corners, widths, offsets = self.devices.stack(self.geometry(("dac_unit", "source"), ("dac_unit", "switch")),
+                                                      lanes)
+        gates = np.full(lanes, float(gate))
+
+        def difference(v):
+            found = self.devices.lookup(corners, widths, np.concatenate([gates, (vdd - v).ravel()]),
+                                        np.concatenate([v.ravel(), (v_tail - v).ravel()]), offsets)
+            return (found[:lanes] - found[lanes:]).reshape(v_tail.shape)
+
+        middle = bisect(difference, np.zeros_like(v_tail), v_tail)
         return self.current("dac_unit", "source", gate, middle)
 
     def discharge(self, units, v_in):
@@ -406,17 +648,30 @@ class Receiver:
 
     def _grids(self):
         self.vauto_grid = np.linspace(0.0, self.vdd, int(round(self.vdd / 0.01)) + 1)
-        self.precharge_grid = self.precharge(self.vauto_grid, self.vm)
-
-        # the precharge below Vm, where its source has more headroom and so more current
         self.level_grid = np.linspace(0.0, self.vm, 7)
-        vauto, level = np.meshgrid(self.vauto_grid, self.level_grid)
-        self.recharge_grid = self.precharge(vauto, level)
         self.units_grid = np.arange(0, sum(self.weights) + 1)
-        self.discharge_grid = self.discharge(self.units_grid, self.vm)
-        self.duty_grid = self.duty_target(self.vauto_grid)
-        charging, discharging = self.pump(self.vauto_grid)
-        self.charging_grid, self.discharging_grid = charging, discharging
+        self._levels = self.level_grid.tolist()
+
+        # the precharge at Vm, and below it, where its source has more headroom and so more current
+        key = ("precharge", self.corner, self.vm, self.geometry(("precharge", "source"), ("precharge", "switch")))
+        if key not in self.cache:
+            vauto, level = np.meshgrid(self.vauto_grid, self.level_grid)
+            self.cache[key] = self.precharge(self.vauto_grid, self.vm), self.precharge(vauto, level)
+        self.precharge_grid, self.recharge_grid = self.cache[key]
+
+        key = ("discharge", self.corner, self.vm, self.v_nbias, len(self.units_grid),
+               self.geometry(("dac_unit", "source"), ("dac_unit", "switch"), ("front_end", "reset")))
+        if key not in self.cache:
+            self.cache[key] = self.discharge(self.units_grid, self.vm)
+        self.discharge_grid = self.cache[key]
+
+        key = ("pump", self.corner, self.v_nbias, self.v_pbias,
+               self.geometry(("charge_pump", "psource"), ("charge_pump", "pswitch"), ("charge_pump", "nswitch"),
+                             ("charge_pump", "nsource")))
+        if key not in self.cache:
+            self.cache[key] = self.pump(self.vauto_grid)
+        self.charging_grid, self.discharging_grid = self.cache[key]
+        self.duty_grid = self.discharging_grid / (self.charging_grid + self.discharging_grid)
 
     # currents at the crossing, interpolated
 
@@ -432,8 +687,10 @@ class Receiver:
     def i_recharge(self, vauto, low):
         """Mean precharge current while `in` climbs from its low point back to Vm."""
         middle = min(max((low + self.vm) / 2, 0.0), self.vm)
-        by_level = [float(np.interp(vauto, self.vauto_grid, row)) for row in self.recharge_grid]
-        return float(np.interp(middle, self.level_grid, by_level))
+        if vauto not in self._recharge_by_level:
+            self._recharge_by_level[vauto] = [float(np.interp(vauto, self.vauto_grid, row))
+                                              for row in self.recharge_grid]
+        return float(interpolate(middle, self._levels, self._recharge_by_level[vauto]))
 
     def i_dac(self, vauto, code):
         return float(self.discharge_grid[self.units(code)])
@@ -442,24 +699,30 @@ class Receiver:
 
     def falling(self, top, tail, i_dac):
         """Time from `reset` rising to `in` crossing Vm, the slope there, and v(in) and the tail's voltage."""
-        c, c_tail, vm = self.c_in, self.c_tail, self.vm
-
-        def arguments(t):
-            return top, tail, t, i_dac, self.g_reset, c, c_tail
+        c, c_tail, vm, g_reset = self.c_in, self.c_tail, self.vm, self.g_reset
+        fall_level = FALL_LEVEL_OVER_TIME(top, tail, i_dac, g_reset, c, c_tail)
+        tail_level_at, fall_slope = SCALAR["tail_level"], SCALAR["fall_slope"]
 
         def level(t):
-            return max(float(FUNCTIONS["fall_level"](*arguments(t))), FLOOR_V)
+            return max(fall_level(t), FLOOR_V)
 
         def tail_level(t):
-            return max(float(FUNCTIONS["tail_level"](*arguments(t))), FLOOR_V)
+            return max(tail_level_at(top, tail, t, i_dac, g_reset, c, c_tail), FLOOR_V)
 
         if top <= vm:
-            return 0.0, float(FUNCTIONS["fall_slope"](*arguments(0.0))), level, tail_level
+            return 0.0, fall_slope(top, tail, 0.0, i_dac, g_reset, c, c_tail), level, tail_level
+
+        def above_vm(t):
+            value = fall_level(t) - vm
+            if value != value:
+                raise ModelError(f"{self.corner}: v(in) is NaN {t:g} s into the falling edge")
+            return value
+
         latest = 2 * (top - vm) * (c + c_tail) / i_dac + 1e-12
-        while float(FUNCTIONS["fall_level"](*arguments(latest))) > vm:
+        while fall_level(latest) > vm:
             latest *= 2
-        cross = brentq(lambda t: float(FUNCTIONS["fall_level"](*arguments(t))) - vm, 0.0, latest, xtol=1e-16)
-        return cross, float(FUNCTIONS["fall_slope"](*arguments(cross))), level, tail_level
+        cross = root(above_vm, 0.0, latest, 1e-16)
+        return cross, fall_slope(top, tail, cross, i_dac, g_reset, c, c_tail), level, tail_level
 
     def dark_period(self, vauto, code):
         i_pre, i_dac = self.i_pre(vauto), self.i_dac(vauto, code)
@@ -475,8 +738,11 @@ class Receiver:
             fall = self.delay(slope) + self.lag(slope)
             low = level(cross + fall)
             recharge = c * (vm - low) / self.i_recharge(vauto, low)
-            tail = max(float(FUNCTIONS["tail_sink"](tail_level(cross + fall), i_dac, recharge + rise, self.c_tail)),
-                       FLOOR_V)
+            settled = max(float(FUNCTIONS["tail_sink"](tail_level(cross + fall), i_dac, recharge + rise, self.c_tail)),
+                          FLOOR_V)
+            if settled == tail:
+                break
+            tail = settled
         return float(FUNCTIONS["dark_period"](rise, cross, fall, low, self.i_recharge(vauto, low), c, vm))
 
     def dark_frequency(self, vauto, code):
@@ -491,23 +757,24 @@ class Receiver:
             return None
         c, c_tail, vm = self.c_in, self.c_tail, self.vm
 
-        def delivered(t):
-            return float(pulse_charge(t, charge))
-
-        def photocurrent(t):
-            return float(pulse_current(t, charge))
-
         def crossing_up(start):
             need = (vm - start) * c
+
+            def short(t):
+                value = i_pre * t + pulse_charge_at(t, charge) - need
+                if value != value:
+                    raise ModelError(f"{self.corner}: the charge on `in` is NaN {t:g} s into the period")
+                return value
+
             if i_pre * period + charge <= need:
                 return None
-            return brentq(lambda t: i_pre * t + delivered(t) - need, 0.0, period, xtol=1e-16)
+            return root(short, 0.0, period, 1e-16)
 
-        def run(start, tail):
+        def rise(start):
             rise_cross = crossing_up(start)
             if rise_cross is None:
                 return None
-            photo_at_rise = photocurrent(rise_cross)
+            photo_at_rise = pulse_current_at(rise_cross, charge)
             slope_lit = FUNCTIONS["slope_rise"](i_pre, photo_at_rise, c)
 
             # after the pulse `in` sits this far above Vm, and INV1's drive follows from that height
@@ -518,20 +785,39 @@ class Receiver:
 
             # the whole pulse lands before `in` falls back to Vm
             top = start + (i_pre * switched + charge) / c
+            return rise_cross, photo_at_rise, slope_lit, reset_rise, switched, top
+
+        # The rise reads neither the code nor the reset branch, and every code scans the same starts at the
+        # same vauto, so the rises are kept in the cache. Within the cycle, brentq starts from two starts
+        # the scan has run already.
+        rises = self.cache.setdefault(("rises", self._rise_identity, i_pre, charge, period), {})
+        runs = {}
+
+        def run(start, tail):
+            if (start, tail) in runs:
+                return runs[start, tail]
+            if start not in rises:
+                rises[start] = rise(start)
+            if rises[start] is None:
+                runs[start, tail] = None
+                return None
+            rise_cross, photo_at_rise, slope_lit, reset_rise, switched, top = rises[start]
             cross, slope_fall, level, tail_level = self.falling(top, tail, i_dac)
             fall_cross = switched + cross
-            reset_fall = fall_cross + self.delay(slope_fall)
-            released = reset_fall + self.lag(slope_fall)
+            delay, lag = self.switching(slope_fall)
+            reset_fall = fall_cross + delay
+            released = reset_fall + lag
             low = level(released - switched)
             i_recharge = self.i_recharge(vauto, low)
             end = low + i_recharge * max(period - released, 0.0) / c
             tail_end = max(float(FUNCTIONS["tail_sink"](tail_level(released - switched), i_dac,
                                                         max(period - released + switched, 0.0), c_tail)), FLOOR_V)
-            return {"start": start, "end": end, "rise_cross": rise_cross, "reset_rise": reset_rise,
-                    "fall_cross": fall_cross, "reset_fall": reset_fall, "low": low, "i_pre": i_pre,
-                    "i_dac": i_dac, "slope_lit": slope_lit, "photo_at_rise": photo_at_rise,
-                    "slope_fall": slope_fall, "top": top, "tail": tail, "tail_end": tail_end,
-                    "switched": switched, "released": released, "i_recharge": i_recharge}
+            runs[start, tail] = {"start": start, "end": end, "rise_cross": rise_cross, "reset_rise": reset_rise,
+                                 "fall_cross": fall_cross, "reset_fall": reset_fall, "low": low, "i_pre": i_pre,
+                                 "i_dac": i_dac, "slope_lit": slope_lit, "photo_at_rise": photo_at_rise,
+                                 "slope_fall": slope_fall, "top": top, "tail": tail, "tail_end": tail_end,
+                                 "switched": switched, "released": released, "i_recharge": i_recharge}
+            return runs[start, tail]
 
         highest = vm - 1e-4
         lowest = max(0.0, vm - (charge + i_pre * period) / c) + 1e-4
@@ -548,11 +834,15 @@ class Receiver:
             # second, degenerate cycle near vss
             if gap(highest) > 0:
                 return None
-            starts = np.linspace(highest, lowest, 25)
+            starts = spaced(highest, lowest, 25)
             above = next((index for index, value in enumerate(starts) if gap(value) >= 0), None)
             if above is None:
                 return None
             state = run(brentq(gap, starts[above], starts[above - 1], xtol=1e-7), tail)
+
+            # a round that leaves the tail where it found it would only repeat itself
+            if state["tail_end"] == tail:
+                break
             tail = state["tail_end"]
         # locked only if the pulse itself carries `in` across Vm
         if state["reset_fall"] >= period or state["rise_cross"] > 2 * PULSE_HALF_S:
@@ -573,6 +863,16 @@ class Receiver:
         The cycle itself carries the charge balance on `in`: what the pulse and the precharge bring in
         one period, the reset branch takes out.
         """
+        self.units(code)
+        key = ("lock", self.identity, code, charge, period, step)
+        if key not in self.cache:
+            self.cache[key] = self._lock(code, charge, period, step)
+
+        # callers may add to the state they get, so each gets its own copy
+        state = self.cache[key]
+        return None if state is None else dict(state)
+
+    def _lock(self, code, charge, period, step):
 
         def balance(vauto):
             state = self.cycle(vauto, code, charge, period)

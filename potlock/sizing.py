@@ -44,8 +44,18 @@ PMOS_MIRROR = (4.0, 2.0)
 NMOS_MIRROR = (2.0, 2.0)
 
 
+# the model's tables and locks, one cache for each device table, kept for the life of the process
+CACHES = {}
+
+
 class SizingError(ValueError):
     pass
+
+
+def cache_for(table):
+    """The cache of this device table; the table must not change in place once it has one."""
+    # each entry holds its table, so that no other table can take over its id
+    return CACHES.setdefault(id(table), (table, {}))[1]
 
 
 def corners(limits=LIMITS):
@@ -166,7 +176,7 @@ def check_corner(name, code, frequency, margin_in, margin_reset, ramp, peak):
 def evaluate(arguments):
     cells, names, table = arguments
     view = make_view(cells)
-    cache = {}
+    cache = cache_for(table)
     result = {"cells": cells, "corners": {}, "failures": []}
     for name in names:
         receiver = model.Receiver(view, table, name, cache)
@@ -205,7 +215,7 @@ def capacitor(result, table):
     """Widest capacitor whose ramp at the slow corner stays within the limit, for the least ripple."""
     chosen = CAPACITOR_WIDTHS[0]
     entry = result["corners"][RAMP_CORNER]
-    cache = {}
+    cache = cache_for(table)
     for width in CAPACITOR_WIDTHS:
         cells = copy.deepcopy(result["cells"])
         cells["vauto_cap"]["cap"] = device("sg13_lv_nmos", width, CAPACITOR_LENGTH)
@@ -218,7 +228,7 @@ def capacitor(result, table):
 def predictions(result, table):
     """Figures of the chosen sizing at every corner, as the view records them."""
     view = make_view(result["cells"])
-    cache = {}
+    cache = cache_for(table)
     figures = {}
     for name, entry in result["corners"].items():
         receiver = model.Receiver(view, table, name, cache)
@@ -260,7 +270,7 @@ def rising_slope(receiver, state, lit):
 def frequency_step(result, table, corner=MARGIN_IN_CORNER):
     """Change of the locked dark frequency for one more unit at the fast corner, GHz."""
     entry = result["corners"][corner]
-    receiver = model.Receiver(make_view(result["cells"]), table, corner)
+    receiver = model.Receiver(make_view(result["cells"]), table, corner, cache_for(table))
     step = {}
     for units in (entry["units"], entry["units"] + 1):
         state = receiver.lock(units_code(units))
@@ -272,11 +282,29 @@ def frequency_step(result, table, corner=MARGIN_IN_CORNER):
 
 def search(table, names, workers=None):
     inverter_p = inverter_ratio(table)
-    choices = [(view_data(precharge, reference, inverter_p, CAPACITOR_WIDTHS[0]), names, table)
+    choices = [view_data(precharge, reference, inverter_p, CAPACITOR_WIDTHS[0])
                for precharge in PRECHARGE_WIDTHS for reference in REFERENCE_WIDTHS]
-    with ProcessPoolExecutor(workers) as pool:
-        results = list(pool.map(evaluate, choices))
+
+    # One worker runs here, so that the final evaluation and the predictions find its locks in the cache.
+    # A pool gets the table once per process, and each process takes the choices of one precharge width
+    # together, since they share its delay tables and rises.
+    if workers == 1:
+        results = [evaluate((cells, names, table)) for cells in choices]
+    else:
+        with ProcessPoolExecutor(workers, initializer=start_worker, initargs=(table, names)) as pool:
+            results = list(pool.map(evaluate_in_worker, choices, chunksize=len(REFERENCE_WIDTHS)))
     return sorted(results, key=score)
+
+
+WORKER = {}
+
+
+def start_worker(table, names):
+    WORKER["table"], WORKER["names"] = table, names
+
+
+def evaluate_in_worker(cells):
+    return evaluate((cells, WORKER["names"], WORKER["table"]))
 
 
 def size(table, names, workers=None):

@@ -1,7 +1,9 @@
 import math
 import unittest
 
+import numpy as np
 import sympy as sp
+from scipy.optimize import brentq
 
 from potlock import accuracy, design, devices, model
 
@@ -89,6 +91,85 @@ class Receiver(unittest.TestCase):
         tt = receiver("tt")
         self.assertGreater(tt.delay(1e9), tt.delay(4e9))
         self.assertGreater(tt.delay(-1e9), tt.delay(-4e9))
+
+
+class FastPaths(unittest.TestCase):
+    """The model's scalar and shared paths against the numpy and scipy forms they stand in for, bit for bit."""
+
+    def test_pulse_at_one_moment(self):
+        half = model.PULSE_HALF_S
+        for t in (-1e-12, 0.0, 3e-12, half, half + 1e-15, 17e-12, 2 * half, 2 * half + 1e-15, 400e-12):
+            for charge in (10e-15, 2.5e-15):
+                self.assertEqual(model.pulse_charge_at(t, charge), float(model.pulse_charge(t, charge)), t)
+                self.assertEqual(model.pulse_current_at(t, charge), float(model.pulse_current(t, charge)), t)
+
+    def test_spaced_starts(self):
+        for start, stop in ((0.5999, 0.1234), (0.1234, 0.5999), (0.3, 0.3), (1.0, 0.0)):
+            self.assertEqual(model.spaced(start, stop, 25), np.linspace(start, stop, 25).tolist())
+
+    def test_interpolate_below_on_between_and_above_the_points(self):
+        points, values = [0.1, 0.4, 0.45, 1.2], [3.0, -1.0, 2.5, 2.5]
+        for x in (0.0, 0.1, 0.2, 0.4, 0.43, 0.45, 0.9, 1.2, 1.3):
+            self.assertEqual(model.interpolate(x, points, values), float(np.interp(x, points, values)), x)
+        self.assertTrue(math.isnan(model.interpolate(math.nan, points, values)))
+
+    def test_root_against_brentq(self):
+        for function, low, high, xtol in ((lambda t: math.tanh(3 * (t - 0.7)) + 0.01 * t, -4.0, 5.0, 1e-12),
+                                          (lambda t: 4e-5 * t + model.pulse_charge_at(t, 5e-15) - 3e-15,
+                                           0.0, model.PERIOD_S, 1e-16)):
+            self.assertEqual(model.root(function, low, high, xtol), brentq(function, low, high, xtol=xtol))
+
+    def test_root_without_a_sign_change_fails(self):
+        with self.assertRaisesRegex(ValueError, "different signs"):
+            model.root(lambda t: t * t + 1.0, -1.0, 1.0, 1e-12)
+
+    def test_fall_level_split_over_time(self):
+        lambdified = model.SCALAR["fall_level"]
+        for top, tail, t, i_dac in ((1.3, 0.02, 0.0, 4e-5), (1.1, 0.15, 3e-11, 9e-6), (0.7, 0.02, 2e-10, 1e-4)):
+            arguments = (top, tail, i_dac, 4e-4, 16e-15, 8e-15)
+            self.assertEqual(model.FALL_LEVEL_OVER_TIME(*arguments)(t), lambdified(top, tail, t, *arguments[2:]))
+            self.assertEqual(lambdified(top, tail, t, *arguments[2:]),
+                             float(model.FUNCTIONS["fall_level"](top, tail, t, *arguments[2:])))
+
+    def test_stacked_look_up_in_both_orders(self):
+        devices = model.Devices(TABLE, "ss_1v14")
+        n, p = ("n", 0.5, 0.13), ("p", 0.7, 0.13)
+        vgs, vds = np.array([0.0, 0.33, 0.6, 1.3, 1.5]), np.array([1.2, 0.02, 0.61, 0.0, -0.1])
+        for first, second in ((n, p), (p, n)):
+            corners, widths, offsets = devices.stack([first, second], len(vgs))
+            both = devices.lookup(corners, widths, np.concatenate([vgs, vgs[::-1]]),
+                                  np.concatenate([vds, vds[::-1]]), offsets)
+            self.assertTrue(np.array_equal(both[:5], devices.current(*first, vgs, vds)))
+            self.assertTrue(np.array_equal(both[5:], devices.current(*second, vgs[::-1], vds[::-1])))
+
+    def test_falling_edge_from_a_nan_top_fails_clearly(self):
+        with self.assertRaisesRegex(model.ModelError, "tt: v\\(in\\) is NaN"):
+            receiver("tt").falling(math.nan, model.FLOOR_V, 4e-5)
+
+    def test_locks_are_kept_and_handed_out_as_copies(self):
+        tt = receiver("tt")
+        code = VIEW.predicted["tt"]["code"]
+        first = tt.lock(code)
+        first["vauto"] = -1.0
+        second = tt.lock(code)
+        self.assertNotEqual(second["vauto"], -1.0)
+        self.assertEqual(second, tt.lock(code))
+        with self.assertRaises(model.ModelError):
+            tt.lock(True)
+
+    def test_receivers_sharing_a_cache_match_receivers_alone(self):
+        # the second precharge width steps INV2 alone along INV1's path from the first
+        shared = {}
+        for width in (2.0, 3.0):
+            data = design.read()
+            for name in ("switch", "source"):
+                data["cells"]["precharge"][name]["w"] = width
+            view = design.Design(data)
+            together = model.Receiver(view, TABLE, "ff_1v26", shared)
+            alone = model.Receiver(view, TABLE, "ff_1v26")
+            for table in ("delay_rise_table", "delay_fall_table", "lag_rise_table", "lag_fall_table",
+                          "delay_step_table", "lag_step_table", "precharge_grid", "recharge_grid", "discharge_grid"):
+                self.assertTrue(np.array_equal(getattr(together, table), getattr(alone, table)), (width, table))
 
 
 class Judge(unittest.TestCase):

@@ -81,6 +81,13 @@ class Picks(unittest.TestCase):
         self.assertEqual(sizing.code_span(dict(reversed(list(found.items())))), [9, 12])
 
 
+class Caches(unittest.TestCase):
+    def test_one_cache_for_each_table(self):
+        table = devices.load()
+        self.assertIs(sizing.cache_for(table), sizing.cache_for(table))
+        self.assertIsNot(sizing.cache_for(table), sizing.cache_for(json.loads(json.dumps(table))))
+
+
 class BadInputs(unittest.TestCase):
     def run_size(self, *arguments):
         with tempfile.TemporaryDirectory() as folder:
