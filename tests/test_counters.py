@@ -19,6 +19,10 @@ PS = 1e-12
 OPEN_S = 150.26e-9
 CLOSE_S = 182.26e-9
 
+# Boundary cases use whole multiples of 2**-40 s, far below 2**53 of them, so that every sum, midpoint
+# and comparison of their times is exact in float64 and a tie is a true tie.
+UNIT_S = 2.0 ** -40
+
 
 def measure(name):
     trace = counters.read_trace(CASES / f"counters_{name}.txt", NAMES)
@@ -210,6 +214,33 @@ class HandCalculations(unittest.TestCase):
                     counters.average(trace["time"], trace["i(vdd)"], span)
 
 
+class TraceEnds(unittest.TestCase):
+    # 65 samples 16 units apart; out rises to 1.2 V between samples 32 and 33 and stays high to the end,
+    # so at 0.6 V it is high for 31.5 of the 64 steps, 49.21875 %
+    STEP_S = 16 * UNIT_S
+
+    def trace(self):
+        index = np.arange(65)
+        return index * self.STEP_S, np.where(index >= 33, 1.2, 0.0), index.astype(float)
+
+    def test_window_closing_on_the_last_sample(self):
+        time, out, ramp = self.trace()
+        span = Window(8 * self.STEP_S, time[-1])
+        self.assertEqual(span.close_s, 64 * self.STEP_S)
+        self.assertAlmostEqual(counters.duty(time, out, LEVEL_V, span), 100 * 31.5 / 56, places=9)
+        # the ramp's average from sample 8 to sample 64
+        self.assertAlmostEqual(counters.average(time, ramp, span), 36.0, places=9)
+        self.assertAlmostEqual(counters.duty(time, out, LEVEL_V, Window(0.0, time[-1])), 49.21875, places=9)
+
+    def test_window_closing_a_step_past_the_end(self):
+        time, out, ramp = self.trace()
+        span = Window(8 * self.STEP_S, time[-1] + self.STEP_S)
+        with self.assertRaisesRegex(MeasureError, "lies outside the trace"):
+            counters.duty(time, out, LEVEL_V, span)
+        with self.assertRaisesRegex(MeasureError, "lies outside the trace"):
+            counters.average(time, ramp, span)
+
+
 class Edges(unittest.TestCase):
     def test_interpolated_rising_edges(self):
         edges = counters.rising_edges([0, 1, 2, 3], [0, 1, 0, 2], 0.5)
@@ -282,6 +313,24 @@ class Windows(unittest.TestCase):
         pulses, edges = train(stop_s=CLOSE_S + 0.3e-9)
         self.assertEqual(counters.window(pulses, edges).moves, 0)
 
+    def exact_train(self):
+        period = 550 * UNIT_S
+        pulses = np.arange(270, 381) * period
+        return pulses, pulses + 165 * UNIT_S, period
+
+    def test_start_on_a_middle_opens_at_the_next(self):
+        pulses, edges, period = self.exact_train()
+        middle = (300 * 550 + 275) * UNIT_S
+        self.assertEqual((pulses[30] + pulses[31]) / 2, middle)
+        span = counters.window(pulses, edges, start_s=middle, period_s=period)
+        self.assertEqual((span.open_s, span.moves), (middle + period, 0))
+
+    def test_start_just_before_a_middle_opens_at_it(self):
+        pulses, edges, period = self.exact_train()
+        middle = (300 * 550 + 275) * UNIT_S
+        span = counters.window(pulses, edges, start_s=np.nextafter(middle, 0.0), period_s=period)
+        self.assertEqual((span.open_s, span.moves), (middle, 0))
+
     def test_no_pulse_after_start_fails(self):
         pulses, edges = train(stop_s=150e-9)
         with self.assertRaises(MeasureError):
@@ -309,6 +358,21 @@ class Counts(unittest.TestCase):
         self.assertEqual(len(result.delays_s), 1)
         with self.assertRaises(MeasureError):
             result.phase_spread_ps
+
+    def test_two_pairs_give_a_spread_in_either_order(self):
+        for delays in ((150 * PS, 170 * PS), (170 * PS, 150 * PS)):
+            with self.subTest(delays=delays):
+                self.assertAlmostEqual(counters.Count(2, 2, delays).phase_spread_ps, 20, delta=1e-9)
+        with self.assertRaisesRegex(MeasureError, "pairs 1 edges"):
+            counters.Count(1, 1, (150 * PS,)).phase_spread_ps
+
+    def test_two_pairs_in_the_window(self):
+        pulses, edges = train()
+        edges = edges[edges < 151.5e-9]
+        edges[-1] += 20 * PS
+        result = counters.count(pulses, edges, Window(OPEN_S, CLOSE_S))
+        self.assertEqual(len(result.delays_s), 2)
+        self.assertAlmostEqual(result.phase_spread_ps, 20, delta=0.01)
 
     def test_edge_paired_with_pulse_before_the_window(self):
         # a delay of 300 ps puts the first edge in the window after a pulse outside it
