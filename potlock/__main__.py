@@ -2,9 +2,9 @@
 
 import sys
 
-from . import codes, sizing
+from . import codes, optical, sizing
 
-COMMANDS = {"size": sizing.main, "codes": codes.main}
+COMMANDS = {"size": sizing.main, "codes": codes.main, "optical": optical.main}
 
 
 def main(argv=None):
