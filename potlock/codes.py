@@ -49,7 +49,31 @@ def load(path=CODES):
             raise CodesError(f"{path}: corner {name} has vauto {vauto!r}")
         if not isinstance(entry.get("run"), str) or not entry["run"]:
             raise CodesError(f"{path}: corner {name} does not name the run that chose it")
+        if "settled" in entry:
+            check_settled(entry["settled"], f"{path}: corner {name}")
     return corners
+
+
+def check_settled(entry, where):
+    if not isinstance(entry, dict):
+        raise CodesError(f"{where} has a settled operating point that is not a table")
+    vauto, delay = entry.get("vauto"), entry.get("delay_ps")
+    if isinstance(vauto, bool) or not isinstance(vauto, (int, float)) or not 0 < vauto < 1.5:
+        raise CodesError(f"{where} has settled vauto {vauto!r}")
+    if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not 0 < delay < 1000:
+        raise CodesError(f"{where} has settled delay {delay!r} ps")
+    if not isinstance(entry.get("run"), str) or not entry["run"]:
+        raise CodesError(f"{where} does not name the run that settled it")
+
+
+def settled(path=CODES):
+    """The settled operating point of every corner, from the long cold start of potlock.benches.settled."""
+    corners = load(path)
+    missing = sorted(name for name, entry in corners.items() if "settled" not in entry)
+    if missing:
+        raise CodesError(f"{path} has no settled operating point for {', '.join(missing)}; "
+                         "run python -m potlock.benches.settled")
+    return {name: entry["settled"] for name, entry in corners.items()}
 
 
 def main(argv=None):

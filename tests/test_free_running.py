@@ -11,12 +11,12 @@ CORNERS = ["tt", "ss_1v14", "ss_1v26", "ff_1v14", "ff_1v26"]
 
 
 class Bench(unittest.TestCase):
-    def test_committed_code_or_the_trial_code(self):
-        committed = codes.load()
+    def test_committed_code_and_settled_vauto_or_the_trial_values(self):
+        committed, settled = codes.load(), codes.settled()
         for corner in CORNERS:
             self.assertEqual(free_running.setting(corner),
-                             (committed[corner]["code"], committed[corner]["vauto"]))
-        self.assertEqual(free_running.setting("tt", 33), (33, committed["tt"]["vauto"]))
+                             (committed[corner]["code"], settled[corner]["vauto"]))
+        self.assertEqual(free_running.setting("tt", 33), (33, settled["tt"]["vauto"]))
         self.assertEqual(free_running.setting("tt", 33, 0.45), (33, 0.45))
         for garbled in (0, 64):
             with self.assertRaises(free_running.BenchError, msg=garbled):

@@ -51,12 +51,14 @@ def frequency(output):
 
 
 def setting(corner, code=None, vauto=None):
-    """The corner's committed code and vauto, or the trial values that the lock search passes."""
+    """The corner's committed code and settled vauto, or the trial values that the lock search passes."""
     try:
-        committed_code, committed_vauto = lock.setting(corner, None if code is None else str(code))
-    except lock.BenchError as error:
+        committed_code, _ = lock.setting(corner, None if code is None else str(code))
+        if vauto is None:
+            vauto = codes.settled()[corner]["vauto"]
+    except (lock.BenchError, codes.CodesError) as error:
         raise BenchError(str(error)) from None
-    return committed_code, committed_vauto if vauto is None else vauto
+    return committed_code, vauto
 
 
 def run(name, netlist, folder, code=None, vauto=None):
