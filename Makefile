@@ -44,16 +44,28 @@ build/gds/%.gds: $(VIEW) $(TILER)
 	@mkdir -p $(@D)
 	$(PYTHON) -m potlock.layout $* $@
 
+# the photodiode's responsivity for the optical report, the one that the reference thesis assumes
+# (chapter 4, "Optical Clock Receiver Circuit Design")
+RESPONSIVITY ?= 0.5
+SPEC := build/signoff/clock_receiver/spec
+
 # the lock bench's peak of in, which signoff records only as printed, held to 1.5 V by our own check,
-# and the code that each corner's lock run printed held to the committed one
+# the code that each corner's bench printed held to the committed one, the quiet twin's own jitter held
+# to 0.2 ps (design review R4), the model against the charge
+# and jitter benches, and the least charge as optical power
 signoff: build
 	signoff run signoff/clock_receiver.toml
-	$(PYTHON) -m potlock.benches.held in_peak build/signoff/clock_receiver/spec/lock
-	$(PYTHON) -m potlock.benches.held code build/signoff/clock_receiver/spec/lock
+	$(PYTHON) -m potlock.benches.held in_peak $(SPEC)/lock
+	$(PYTHON) -m potlock.benches.held code $(SPEC)/lock
+	$(PYTHON) -m potlock.benches.held code $(SPEC)/charge
+	$(PYTHON) -m potlock.benches.held code $(SPEC)/jitter
+	$(PYTHON) -m potlock.benches.held jitter_floor $(SPEC)/jitter
+	$(PYTHON) -m potlock.accuracy --part benches --results $(SPEC) --folder build/accuracy_benches
+	$(PYTHON) -m potlock optical --responsivity $(RESPONSIVITY) --folder $(SPEC)/charge
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -t .
-	$(MAKE) accuracy pump-check guard-ring-check antenna band-check
+	$(MAKE) accuracy pump-check guard-ring-check antenna band-check jitter-hand-check
 
 # the equation model against ngspice runs of the schematic
 .PHONY: accuracy
@@ -78,9 +90,18 @@ antenna: build/gds/clock_receiver.gds
 guard-ring-check: build/gds/clock_receiver.gds
 	$(PYTHON) -m potlock.checks.guard_ring $< --cell clock_receiver
 
-# the dark ring at every corner's committed code on the extracted macro, held to the 1.6 GHz to 2.0 GHz band
-.PHONY: band-check
-band-check: build
+# the extracted macro, which band-check and jitter-hand-check both read
+build/extracted/clock_receiver.spice: $(GDS) $(SPICE)
 	signoff extract signoff/clock_receiver.toml clock_receiver
+
+# the dark ring at every corner's committed code and settled vauto on the extracted macro, held to the
+# 1.6 GHz to 2.0 GHz band
+.PHONY: band-check
+band-check: build build/extracted/clock_receiver.spice
 	$(PYTHON) -m potlock.benches.free_running --every-corner --netlist build/extracted/clock_receiver.spice --folder build/band
 	$(PYTHON) -m potlock.benches.held band build/band
+
+# the jitter bench with one source of known size on in, against v_n over the slope at tt
+.PHONY: jitter-hand-check
+jitter-hand-check: build build/extracted/clock_receiver.spice
+	$(PYTHON) -m potlock.benches.jitter --hand-check --corner tt --netlist build/extracted/clock_receiver.spice

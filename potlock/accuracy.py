@@ -1,12 +1,15 @@
 """The model against ngspice runs of the receiver's schematic."""
 
 import argparse
+import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import design, devices, misses, model, netlist, spice
+from . import codes, design, devices, misses, model, netlist, spice
+from .benches import pulses
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "accuracy"
@@ -31,6 +34,12 @@ COLD_STOP_NS = 10
 # period-model sweep around each corner's prediction
 SWEEP_VAUTO_V = 0.05
 SWEEP_UNITS = 2
+
+
+# the sign-off run's bench folders, and the lines of the charge bench's log
+RESULTS = ROOT / "build" / "signoff" / "clock_receiver" / "spec"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+UNLOCKED = re.compile(r"^charge: (\S+) fC not locked", re.MULTILINE)
 
 
 class AccuracyError(RuntimeError):
@@ -118,9 +127,12 @@ def miss(predicted, measured):
 
 
 def judge(rows, accepted, limit=LIMIT):
-    """Rows are (check, corner, item, model, ngspice); the misses past the limit and the verdict."""
+    """Rows are (check, corner, item, model, ngspice); the misses past the limit and the verdict.
+
+    A row whose model figure is None, where the model finds no lock, is a miss of any size.
+    """
     found = {(check, corner, item) for check, corner, item, predicted, measured in rows
-             if abs(miss(predicted, measured)) > limit}
+             if predicted is None or abs(miss(predicted, measured)) > limit}
     checks = {row[0] for row in rows}
     unlisted, stale = misses.judge(found, {entry for entry in accepted if entry[0] in checks})
     return found, unlisted, stale
@@ -214,6 +226,37 @@ class Runner:
             notes.append(f"{name}: lit run locked")
         return rows, notes
 
+    def benches(self, folder):
+        """The model's least charge and jitter at the committed codes against the charge and jitter benches."""
+        committed = codes.load()
+        logs = {}
+        for name in TOOL_CORNERS:
+            for bench in ("charge", "jitter"):
+                path = Path(folder) / bench / name / "command.log"
+                try:
+                    logs[bench, name] = path.read_text()
+                except OSError as error:
+                    raise AccuracyError(f"cannot read {path}: {error.strerror}") from None
+
+        rows, notes = [], []
+        for name in TOOL_CORNERS:
+            code = committed[name]["code"]
+            where = Path(folder) / "{}" / name / "command.log"
+            low, high = charge_interval(logs["charge", name], str(where).format("charge"))
+            jitter = spice.measures(logs["jitter", name], ["added_jitter_ps"],
+                                    str(where).format("jitter"))["added_jitter_ps"]
+
+            receiver = self.receiver(name)
+            least = receiver.least_charge(code)
+            predicted = None if least is None else least * 1e15
+            rows.append(("benches", name, "least_charge", predicted, nearest(predicted, low, high)))
+            notes.append(f"{name}: code {code}, the bench's least charge lies above {low:g} fC and at most "
+                         f"{high:g} fC")
+            state = receiver.lock(code)
+            rows.append(("benches", name, "jitter", None if state is None else receiver.jitter(state) * 1e12,
+                         jitter))
+        return rows, notes
+
     def sweep(self, names=None):
         """The dark period model over vauto and code around every corner's prediction."""
         names = list(names or self.corners)
@@ -221,11 +264,11 @@ class Runner:
         for name in names:
             entry = self.prediction(name)
             units = (entry["code"] + 1) // 2
-            codes = sorted({2 * max(1, units - SWEEP_UNITS) - 1, entry["code"],
+            trial_codes = sorted({2 * max(1, units - SWEEP_UNITS) - 1, entry["code"],
                             2 * min(sum(design.WEIGHTS), units + SWEEP_UNITS) - 1})
             vautos = [round(entry["vauto"] + step, 3) for step in (-SWEEP_VAUTO_V, 0.0, SWEEP_VAUTO_V)]
             points[name] = sorted({(entry["code"], vauto) for vauto in vautos}
-                                  | {(code, round(entry["vauto"], 3)) for code in codes})
+                                  | {(code, round(entry["vauto"], 3)) for code in trial_codes})
         jobs = [self.dark_job(name, code, vauto) for name in names for code, vauto in points[name]]
         results = self.simulate(jobs)
 
@@ -240,11 +283,38 @@ class Runner:
         return rows
 
 
+def charge_interval(text, where):
+    """Where the least charge lies by the charge bench's log: above the first step that failed, up to the figure."""
+    figures = dict(FIGURE.findall(text))
+    failed = [float(value) for value in UNLOCKED.findall(text)]
+    if "min_lock_charge_fc" not in figures:
+        if not failed or failed[0] != pulses.LADDER_FC[0]:
+            raise AccuracyError(f"{where} has neither a least charge nor a failed 10 fC step")
+        return pulses.LADDER_FC[0], math.inf
+    least = spice.number(figures["min_lock_charge_fc"], f"{where}: min_lock_charge_fc")
+    if least not in pulses.LADDER_FC:
+        raise AccuracyError(f"{where}: the least charge {least:g} fC is not a step of the ladder")
+    below = [charge for charge in failed if charge < least]
+    return (below[0] if below else 0.0), least
+
+
+def nearest(predicted, low, high):
+    """The end of the interval nearer the prediction, or the prediction itself inside it."""
+    if predicted is None:
+        return high
+    if low < predicted <= high:
+        return predicted
+    return high if predicted > high else low
+
+
 def report(rows, notes, found, unlisted, stale):
     lines = [f"{'check':13s} {'corner':8s} {'item':22s} {'model':>11s} {'ngspice':>11s} {'miss':>7s}"]
     for check, corner, item, predicted, measured in rows:
         mark = " listed" if (check, corner, item) in found and (check, corner, item) not in unlisted else ""
         mark = " UNLISTED" if (check, corner, item) in unlisted else mark
+        if predicted is None:
+            lines.append(f"{check:13s} {corner:8s} {item:22s} {'no lock':>11s} {measured:11.4g} {'':>7s}{mark}")
+            continue
         lines.append(f"{check:13s} {corner:8s} {item:22s} {predicted:11.4g} {measured:11.4g} "
                      f"{miss(predicted, measured) * 100:+6.1f}%{mark}")
     lines += notes
@@ -257,7 +327,9 @@ def report(rows, notes, found, unlisted, stale):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m potlock.accuracy", description="Compare the model with ngspice.")
-    parser.add_argument("--part", choices=("tool", "sweep", "all"), default="all")
+    parser.add_argument("--part", choices=("tool", "sweep", "all", "benches"), default="all",
+                        help="benches reads the charge and jitter benches of a sign-off run from --results")
+    parser.add_argument("--results", default=str(RESULTS))
     parser.add_argument("--view", default=str(design.VIEW))
     parser.add_argument("--misses", default=str(misses.LIST))
     parser.add_argument("--folder", default=str(FOLDER))
@@ -271,9 +343,11 @@ def main(argv=None):
             rows, notes = runner.tool()
         if arguments.part in ("sweep", "all"):
             rows += runner.sweep()
+        if arguments.part == "benches":
+            rows, notes = runner.benches(arguments.results)
         found, unlisted, stale = judge(rows, accepted)
     except (AccuracyError, spice.SpiceError, design.DesignError, devices.DeviceTableError, model.ModelError,
-            misses.MissListError) as error:
+            misses.MissListError, codes.CodesError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1
     print(report(rows, notes, found, unlisted, stale))

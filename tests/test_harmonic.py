@@ -127,7 +127,7 @@ class Command(unittest.TestCase):
         self.assertIn("does not exist", err)
 
     def test_charge_without_a_pulse_train_fails(self):
-        status, err = self.run_main(["--corners", "tt", "--charges", "2.5"])
+        status, err = self.run_main(["--corners", "tt", "--charges", "3.3"])
         self.assertEqual(status, 1)
         self.assertIn("no pulse train", err)
 

@@ -30,6 +30,12 @@ class Held(unittest.TestCase):
         _, unlisted, _ = self.judged("in_peak", [1.5, 1.2, 1.3, 1.4, 1.501])
         self.assertEqual(unlisted, [("in_peak", "ff_1v26", "in_peak_v")])
 
+    def test_jitter_floor_just_past_its_limit_fails(self):
+        _, unlisted, _ = self.judged("jitter_floor", [0.2, 0.01, 0.05, 0.1, 0.0])
+        self.assertEqual(unlisted, [])
+        _, unlisted, _ = self.judged("jitter_floor", [0.201, 0.01, 0.05, 0.1, 0.0])
+        self.assertEqual(unlisted, [("jitter_floor", "tt", "jitter_floor_ps")])
+
     def test_two_corners_outside_in_either_order(self):
         for first, second in ((1.5, 2.1), (2.1, 1.5)):
             _, unlisted, _ = self.judged("band", [first, 1.8, 1.8, 1.8, second])

@@ -130,13 +130,13 @@ class Deck(unittest.TestCase):
         netlist.write_text(netlist_text)
         return lock.Bench("tt", VDD, 17, folder, netlist, **options)
 
-    def test_no_seed_at_design_time(self):
+    def test_no_seed_in_the_decks_and_signoffs_nominal_seed_in_the_design_time_header(self):
         with tempfile.TemporaryDirectory() as folder:
             bench = self.bench(folder, NETLIST_WITH_INVERTER, section="mos_tt")
             _, text = bench.deck("lock bench")
             self.assertIsNone(SEED.search(text))
-            for name, content in bench.files.items():
-                self.assertIsNone(SEED.search(content), name)
+            self.assertEqual(SEED.findall(bench.files["header.spice"]), ["seed"])
+            self.assertIn("\n.option seed=1\n", bench.files["header.spice"])
             self.assertIsNone(SEED.search(lock.trip_deck(VDD, "header.spice")))
 
     def test_no_seed_inside_signoff(self):

@@ -10,6 +10,7 @@ from .. import codes, misses, spice
 LIMITS = {
     "band": ("frequency_ghz", 1.6, 2.0, "GHz"),
     "in_peak": ("in_peak_v", None, 1.5, "V"),
+    "jitter_floor": ("jitter_floor_ps", None, 0.2, "ps"),
 }
 
 

@@ -214,8 +214,10 @@ class Bench:
         self.netlist = Path(netlist_path).resolve()
         self.header = header
         self.files = {}
+        # At design time our header stands in for signoff's nominal one, which sets seed 1, so that the
+        # jitter bench's random sources repeat from run to run; the decks themselves never set a seed.
         if header is None:
-            self.files["header.spice"] = spice.header({"section": section, "temp": temp}) + "\n"
+            self.files["header.spice"] = spice.header({"section": section, "temp": temp}) + "\n.option seed=1\n"
         if not self.netlist.is_file():
             raise BenchError(f"the netlist {self.netlist} does not exist")
 

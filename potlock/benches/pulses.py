@@ -9,7 +9,11 @@ from .. import model
 ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
 COMMAND = "python -m potlock.benches.pulses"
-CHARGES_FC = (10, 5)
+
+# The charge bench's ladder to three digits: quarter octaves from 10 fC to 5 fC, where the extreme
+# corners lose lock, and half octaves below to 1.25 fC.
+LADDER_FC = (10.0, 8.41, 7.07, 5.95, 5.0, 3.54, 2.5, 1.77, 1.25)
+CHARGES_FC = LADDER_FC
 
 
 def path(charge_fc, folder=CASES):
