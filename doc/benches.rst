@@ -115,12 +115,259 @@ the duty stays inside the stretch row's 45 % to 55 %. Two figures miss.
   discharge. Lock holds with a spread under 4 ps, so this costs no row, but
   the margin the sizing was built on is not there after extraction.
 
+Settled operating point
+-----------------------
+
+The duty loop settles slowly, so the lock bench's window at 150 ns still
+sees ``vauto`` moving. ``python -m potlock.benches.settled`` runs the lock
+bench's cold start for 900 ns at each corner's committed code and records,
+beside the code in ``design/codes.json``, the mean ``vauto`` and the mean
+pulse-to-edge delay over the last 64 periods, with what is still to come.
+We take that remainder from the means of the last three windows of 64
+periods by Aitken's extrapolation, since a first-order loop decays
+geometrically. The run stops short of 950 ns because ngspice 45 sets the
+repeating PWL of the pulse train to vdd at some pulse starts after that,
+which the pulse check of the counters caught in a first run of 1000 ns.
+
+Run on the extracted netlist of commit 74e5e81 at the committed codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - vauto in the lock window (V)
+     - Settled vauto (V)
+     - Still to come (mV)
+     - Settled delay (ps)
+     - Still to come (ps)
+   * - tt
+     - 13
+     - 0.488
+     - 0.5639
+     - 0.09
+     - 230.04
+     - 0.011
+   * - ss_1v14
+     - 63
+     - 0.303
+     - 0.3434
+     - 0.44
+     - 331.72
+     - 0.109
+   * - ss_1v26
+     - 15
+     - 0.467
+     - 0.5274
+     - 0.02
+     - 263.06
+     - 0.003
+   * - ff_1v14
+     - 11
+     - 0.523
+     - 0.6101
+     - 0.09
+     - 197.68
+     - 0.011
+   * - ff_1v26
+     - 7
+     - 0.767
+     - 0.7905
+     - 0.00
+     - 167.60
+     - 0.000
+
+A new lock search removes these entries, and the warm benches fail until the
+long run has been repeated at the new codes.
+
+Warm starts
+-----------
+
+The charge and jitter benches start warm (``potlock/benches/warm.py``). Each
+finds the duty loop's balance point for its own charge, presets ``vauto``
+there and counts once the loop has settled, as the plan describes ("Potlock
+architecture", section "Testbenches").
+
+1. Two short runs hold ``vauto`` with a source, 15 mV below and above a
+   guess. The source's mean current over whole periods is the pump's net
+   current, so the zero between the two is the balance, the slope of the
+   current is the loop's conductance G, and the two mean delays give the
+   delay's sensitivity to ``vauto``. Where the zero lies outside the pair,
+   more held runs follow until two of them bracket it within 30 mV.
+2. An AC point with ``in`` held at half the supply gives the capacitance C
+   on ``vauto`` at the balance. At the ring's own operating point the loop's
+   gain reaches ``vauto`` through the precharge source and the AC point
+   reads nonsense, sometimes a negative capacitance.
+3. A free run holds ``vauto`` at the preset through a switch for 10 ns
+   while the ring locks, lets it go, waits 3 ns and counts.
+4. The delay still to settle is the drift of ``vauto`` over the counting
+   window times the loop's time constant C / G times the sensitivity, since
+   the loop obeys C dv/dt = G (v_end - v). It must be at most 0.5 ps. When it
+   is not, the free run is repeated from the preset that this estimate
+   points to, and once more from a secant through the two runs, which also
+   takes up the step that the release itself puts on ``vauto``.
+
+Two slow nodes shape these runs. When the units and the pump start to
+switch, the mean of ``nbias`` falls by about 14 mV (design review T5) and
+the mean of the DAC's ``tail`` rises by about 130 mV from its operating
+point, with time constants of 6 ns to 8 ns, and the pump's current follows
+them. Held runs of 8 ns at ff and 1.26 V put the balance 3 mV to 8 mV away
+from the free loop's, and a free run released after 3 ns saw ``vauto`` dip by
+6 mV. So the first held run of a bench waits 30 ns and records the mean of
+``nbias``, ``pbias``, ``tail``, ``in``, ``n1``, ``reset`` and ``out_b``, and
+every later run starts those nodes there with ``.ic``, which leaves about a
+tenth of the drift.
+
+Charge bench
+------------
+
+``python -m potlock.benches.charge`` is a command bench of signoff on
+``clock_receiver``, one call a corner at the committed code. It starts at
+10 fC from the settled ``vauto`` of ``design/codes.json`` and steps the
+charge down a fixed ladder: quarter octaves from 10 fC to 5 fC, where the
+extreme corners lose lock, then half octaves to a floor of 2.5 fC in CI
+(10, 8.41, 7.07, 5.95, 5, 3.54 and 2.5 fC). ``--floor 1.25`` adds 1.77 fC
+and 1.25 fC for the datasheet. Every step finds its own balance, since each
+step moves it (design review U4), and is counted over 64 periods as the lock
+bench counts. A step holds lock with count difference 0 and a phase spread
+of at most 25 ps, the limits of lock_2ghz and lock_phase. The ladder stops at
+the first step that does not.
+
+The bench prints ``min_lock_charge_fc``, the lowest charge of the unbroken
+run of locked steps from 10 fC, and the mean delay of every locked step as
+``delay_ps_at_Q_fc``. When 10 fC itself does not hold it prints no least
+charge, so the row fails, and when the 10 fC step cannot be judged the bench
+exits with an error. A lower step that has not settled within 0.5 ps after
+three free runs ends the ladder as not locked, so the least charge is then
+taken from the steps above it, which can only make it larger.
+
+Run at design time with ``python -m potlock.benches.charge --corner CORNER
+--netlist build/extracted/clock_receiver.spice`` on the extracted netlist of
+commit 74e5e81, at the committed codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Least charge (fC)
+     - Next step down
+     - Delay at 10 fC (ps)
+     - Settled delay of the long run (ps)
+   * - tt
+     - 13
+     - 2.5 or less
+     - the floor held lock
+     - 229.93
+     - 230.04
+   * - ss_1v14
+     - 63
+     - 7.07
+     - 5.95 fC, 63 edges for 64 pulses
+     - 331.72
+     - 331.72
+   * - ss_1v26
+     - 15
+     - 2.5 or less
+     - the floor held lock
+     - 262.91
+     - 263.06
+   * - ff_1v14
+     - 11
+     - 5
+     - 3.54 fC, the ring did not lock with vauto held 15 mV below the guess
+     - 197.61
+     - 197.68
+   * - ff_1v26
+     - 7
+     - 5.95
+     - 5 fC, 65 edges
+     - 167.62
+     - 167.60
+
+Every corner holds the lock_charge row (at most 10 fC), and the least charge
+spans 2.5 fC or less to 7.07 fC, with the slow corner at 1.14 V the worst. At 10 fC the warm start lands within 0.15 ps
+of the long cold start's settled delay at every corner, which checks the
+balance, the preset and the settling rule against a run that simply waited.
+
+The mean pulse-to-edge delay at each locked step, in ps, is the receiver's
+delay against charge per pulse. At the slow corner the pulse sets less of the
+edge as the charge falls and the delay grows, while at the fast corners the
+ring's own ramp takes over and the delay shrinks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge (fC)
+     - tt
+     - ss_1v14
+     - ss_1v26
+     - ff_1v14
+     - ff_1v26
+   * - 10
+     - 229.93
+     - 331.72
+     - 262.91
+     - 197.61
+     - 167.62
+   * - 8.41
+     - 229.09
+     - 341.78
+     - 264.29
+     - 195.05
+     - 164.77
+   * - 7.07
+     - 227.14
+     - 359.47
+     - 264.99
+     - 191.16
+     - 159.79
+   * - 5.95
+     - 223.90
+     -
+     - 265.29
+     - 183.76
+     - 145.30
+   * - 5
+     - 219.65
+     -
+     - 265.02
+     - 168.64
+     -
+   * - 3.54
+     - 203.71
+     -
+     - 262.85
+     -
+     -
+   * - 2.5
+     - 152.82
+     -
+     - 258.72
+     -
+     -
+
+The phase spread of every locked step was 0.03 ps to 0.48 ps, except 13.26 ps
+at tt and 2.5 fC, where the ring's own ramp sets most of the edge. The delay
+still to settle was at most 0.39 ps.
+
+A rerun of every corner with every step twice as long (``--stretch 2``, the
+held runs, the preset and the settle doubled and the last 64 of 128 periods
+counted) gave the same least charge at every corner. The tt rerun used the
+bench as committed. The other four used a version that differed only in how
+it treats a held run whose ring has not locked, which none of their locked
+steps met. At tt and 2.5 fC the longer run gave a delay of 148.95 ps and a
+spread of 3.61 ps, so that step's delay is good to about 4 ps. The model predicts 6.7 fC at tt and 8.3 fC
+at ff and 1.26 V at these codes and finds no lock at ss and 1.14 V and code
+63, so its least charge misses the bench's and stands as a listed miss of
+``python -m potlock.accuracy --part benches``.
+
 Free-running bench
 ------------------
 
 ``python -m potlock.benches.free_running`` runs the ring with no light,
 ``in`` started at 0 V and ``vauto`` held by a source on ``xdut.vauto`` at the
-value that ``design/codes.json`` records for the corner. It counts 20 periods
+settled value that ``design/codes.json`` records for the corner. It counts 20 periods
 of ``reset`` from its fifth rising edge in a 30 ns run with a 10 ps step.
 On the extracted netlist of commit 15a963f at tt and the sizing's code 17,
 that step gave 1.342 GHz against 1.344 GHz with a 2 ps step.
@@ -207,3 +454,191 @@ duty fell to 32 % to 49 %. A first run with ``signoff sim`` at the sizing's
 predicted codes locked at all five corners too. The tuning range of
 ``vauto`` absorbs a precharge four times weaker, so lock_2ghz does not catch
 the fault, and it stands in ``signoff/pending`` with this analysis.
+
+Jitter bench
+------------
+
+``python -m potlock.benches.jitter`` is a command bench of signoff on
+``clock_receiver`` that measures the jitter the receiver's own devices add to
+the pulse-to-edge delay. A transient in ngspice carries no device noise, so
+the bench finds the noise with .noise on the receiver held static, puts
+gaussian current sources of that size on the loop's nodes, and compares two
+warm runs at 10 fC from the same balance, one with the sources and one
+without.
+
+The static case opens the loop. A source holds ``reset`` low, so the
+precharge is on and the reset NMOS is off, and another holds ``vauto`` at the
+balance that the bench first finds from held runs (``Warm.balance``). A DC
+sweep on the macro finds INV1's trip point Vm, and ``in`` is held there
+through a noiseless 100 kOhm resistor (``noisy=0``) from a source at Vm,
+while a DC sink takes the precharge current that a first operating point
+with ``in`` at Vm gives, so that the resistor carries none. The photodiode's
+10 fF and the extracted wiring stay on ``in``. The .noise run gives the
+output noise at ``in`` and an AC run the impedance there, and their ratio is
+the current noise. Nearly all of it comes from the precharge source (73 % to
+89 % of the power) and its switch. Each later node, ``n1``, ``reset``,
+``out_b`` and ``out``, is held the same way. A source holds the input of the
+inverter that drives it at that inverter's trip point, and a second one
+holds the node that it drives, so that only the node's own devices add
+noise. Without the second source the next inverter's gain multiplies its
+gate-drain capacitance onto the node, and at tt the pole of ``n1`` fell from
+457 MHz to 18 MHz in a trial run.
+
+Every node gets a source ``trrandom(2 TS 0 s 0)``, a held gaussian sequence
+whose one-sided density at low frequency is 2 s\ :sup:`2` TS, so s is the
+node's white current noise over the root of 2 TS. We use trrandom because it
+draws from ngspice's seeded generator and so repeats from run to run, while
+trnoise does not. TS divides the 500 ps period and is at most a tenth of the
+time constant of the pole at ``in``, which gives 100 ps or 125 ps.
+
+The static case is also run as a transient with the source on ``in`` alone,
+over 2000 steps of TS after 100 steps of settling. Its rms on ``in`` must
+lie within 20 % of the white part of .noise, integrated over the band that
+such a record can show, from 1/(2000 TS) to 1/(2 TS). The source is white,
+so that is the figure it must reproduce, and the bench fails at any corner
+where it misses. The flicker part, which the sources leave out, adds 9 % to
+14 % to the rms over the same band (at tt 1.80 mV against 1.60 mV).
+
+The quiet twin carries the same sources scaled down by 1000, because the
+sources' breakpoints alone move the edges. Both twins start from the
+balance, hold ``vauto`` for the preset periods and count 100 periods from
+``warm.window_start()``. The quiet twin's settling is judged by
+``warm.settle``, and if more than 0.5 ps is still to come it runs once more
+from the ``vauto`` it points to, and the noisy twin starts from there too.
+The added jitter is the rms of the edge-by-edge difference of the two delay
+sequences. The quiet twin then runs on past the window, a 10 mV step with a
+20 ps rise comes on vdd 50 ps after a pulse, and the supply sensitivity is
+the mean delay over 8 periods from the second period after the step less
+the mean over the 8 periods before it, per mV. Edges after the step are
+taken at half the new supply.
+
+Which nodes get a full source follows from each node's share of an
+estimate, its white noise voltage on its own impedance over the mean slope
+of its edge in the quiet twin, taken at the trip point of the inverter that
+it drives (``out`` at half the supply). A node is left quiet below 0.1 % of
+the summed variance. The estimates are rough, so the floor is low, and every
+node got a full source at every corner. At tt they put 43 % on ``out``, 27 %
+on ``out_b``, 20 % on ``reset`` and 5 % each on ``n1`` and ``in``, while trial
+twins at tt with one full source at a time, on an earlier version of the
+bench's decks, gave 0.093 ps for ``in``, 0.054 ps for ``n1``, 0.102 ps
+for ``reset``, 0.079 ps for ``out_b`` and 0.070 ps for ``out``. At ss and
+1.14 V the estimate for ``in`` was 0.5 % of the sum, but its source alone
+added 0.19 ps of the 0.31 ps.
+
+Results at the committed codes, from design-time runs of ``python3 -m
+potlock.benches.jitter --corner CORNER --netlist
+build/extracted/clock_receiver.spice`` on the extracted netlist of the tree
+after commit 74e5e81. The supply noise columns give the rms noise on vdd
+that would use up each row together with the added jitter, as the root of
+the row squared less the jitter squared, over the sensitivity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - White noise at in (pA/rtHz)
+     - Pole at in (MHz)
+     - Static rms, transient against .noise (mV)
+     - TS (ps)
+     - Added jitter (ps)
+     - Supply sensitivity (ps/mV)
+     - Supply noise for 3 ps (mV rms)
+     - Supply noise for 1 ps (mV rms)
+     - CPU (s)
+   * - tt
+     - 2.27
+     - 128
+     - 1.58 against 1.60
+     - 100
+     - 0.17
+     - -0.55
+     - 5.4
+     - 1.8
+     - 130
+   * - ss_1v14
+     - 2.47
+     - 145
+     - 1.63 against 1.71
+     - 100
+     - 0.31
+     - -0.89
+     - 3.3
+     - 1.1
+     - 131
+   * - ss_1v26
+     - 2.33
+     - 127
+     - 1.61 against 1.64
+     - 125
+     - 0.18
+     - -0.59
+     - 5.1
+     - 1.7
+     - 127
+   * - ff_1v14
+     - 2.13
+     - 124
+     - 1.50 against 1.53
+     - 125
+     - 0.18
+     - -0.49
+     - 6.1
+     - 2.0
+     - 121
+   * - ff_1v26
+     - 1.81
+     - 107
+     - 1.35 against 1.40
+     - 125
+     - 0.14
+     - -0.34
+     - 8.8
+     - 2.9
+     - 125
+
+The added jitter passes the 3 ps row and the 1 ps stretch row at every
+corner with a wide margin, and the static check lay within 5 % at every
+corner. Supply noise is the larger hazard. A few millivolts of noise on vdd,
+slow against the period and fast against the duty loop, would use up the
+stretch row. The preview's -6.8 ps for a 10 mV step at tt compares with
+-5.5 ps here, where ``vauto`` has settled higher.
+
+At design time the kit's header carries no seed, and ngspice then seeds its
+generator from the clock, so two runs differ. Three design-time runs at tt
+gave 0.166 ps, 0.177 ps and 0.201 ps, each with a sensitivity of
+-0.553 ps/mV. Inside signoff the header sets the seed, and two runs of
+``signoff sim signoff/clock_receiver.toml jitter --corner tt`` printed the
+same figures, 0.1776 ps and -0.5528 ps/mV, with identical logs apart from
+the run times.
+
+The step was checked on the decks of that signoff run, with its seed. Run
+again with a 1 ps printing step, the twins gave 0.1761 ps against 0.1776 ps,
+edge by edge within 0.003 ps rms, though the delay itself moved by 0.6 ps.
+With TS four times finer, 25 ps with s twice as large, they gave 0.190 ps
+at the 1 ps printing step, which is as close as other draws of the sequence
+come, but 0.481 ps at the 10 ps printing step. A breakpoint at
+every noise step cuts ngspice's internal step, so the bench refuses a TS
+shorter than five printing steps. Design-time runs with ``--step-ps 1`` and
+with ``--step-ps 1 --finer 4`` at tt gave 0.155 ps and 0.209 ps.
+
+``python -m potlock.benches.jitter --hand-check --corner tt`` checks one
+figure by hand. It runs the twins with the source on ``in`` alone and
+compares their added jitter with the source's white noise voltage on the
+node's own impedance, the static impedance with the holding resistor taken
+out since the receiver has none, over the slope of v(in) at Vm in the quiet
+twin. At tt that is 2.18 mV over 23.1 mV/ps, 0.094 ps, and three design-time
+runs gave ratios of 0.922, 0.947 and 0.962, inside the 20 % that the check
+allows. The command exits non-zero on a miss and takes 80 s to 100 s of one
+core. With the static impedance as held, 1.65 mV, the hand figure would be
+0.071 ps and the check would miss. The hand model holds at tt, but at the
+two other corners we tried it missed, by 21 % at ff and 1.26 V and by a
+factor of 4.8 at ss and 1.14 V. There ``in`` sits 240 mV below Vm when the
+pulse arrives, and the delay follows the level that ``in`` reaches after
+the pulse rather than the moment it crosses Vm. A seeded trial there gave 0.105 ps per mV of v(in) at
+the pulse's start, against 0.018 ps/mV from the slope at Vm.
+
+A whole bench call takes 120 s to 130 s of one core at a 10 ps step, about
+20 s to 25 s for the balance, 13 s for the five .noise decks, 24 s for the
+static check and 30 s to 40 s for each twin. A quiet twin that must run
+again adds 30 s to 40 s. At ss and 1.14 V the quiet twin had 0.485 ps still
+to settle, close to the 0.5 ps bound.

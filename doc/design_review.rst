@@ -102,9 +102,17 @@ Findings
        noisy and a noiseless twin from the same settled warm start. The added
        jitter is the rms of their edge-by-edge difference, counted once the
        noiseless delay moves less than 0.02 ps a cycle.
-     - Not built yet. Comes with the jitter bench. Its noiseless pair must
-       read below 0.2 ps at tt and at ss and 1.14 V, and a trnoise source of
-       known size on ``in`` must give v_n / slope within 20 %.
+     - Done. The jitter bench (``python -m potlock.benches.jitter``,
+       "Benches") runs the twins from one balance, with trrandom sources in
+       place of trnoise so that a run repeats, and counts 100 periods once
+       less than 0.5 ps is still to settle. It prints the quiet twin's own
+       rms as ``jitter_floor_ps``, which ``python -m potlock.benches.held
+       jitter_floor`` holds below 0.2 ps at every corner after sign-off.
+       ``make jitter-hand-check`` puts a source of known size on ``in`` at tt
+       and holds the added jitter within 20 % of v_n over the slope. At ss and
+       1.14 V and at ff and 1.26 V that hand figure misses, because there the
+       pulse lands well below Vm and the delay follows the level that ``in``
+       reaches rather than its slope at Vm, so the check runs at tt only.
    * - R5. The free-running frequency had no defined ``vauto``.
      - At tt one stand-in read 1.15 GHz with ``vauto`` held at its locked
        value and 1.49 GHz with the dark loop closed. The choice of bench alone
@@ -444,3 +452,85 @@ These are hand figures on the plan's numbers. On the sized receiver the
 supply current, delay spread and jitter rows come from the full sign-off run
 with benches, which is not built yet. The area row comes from the layout
 of the top cell, which is not drawn yet.
+
+Third review
+------------
+
+The plan's changes after the first whole sign-off (the delay figure, the
+settled presets, the charge ladder, the model held to the extracted macro, the
+optical entry point and the measured budget) were read by one reviewer with
+the requirements, the plan and the landed design's figures, working cases by
+hand. Five faults were found, U1 to U5, and the plan carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1. The delay row could fail a receiver that meets 15 ps, or pass
+       one that misses it.
+     - signoff holds the samples' mean less and plus three sigma to the
+       limit. With a mean offset of -1.5 ps and three sigma of 14 ps the
+       lower end is -15.5 ps and fails, while a bench that sets as_printed
+       is held at its upper end only, so three sigma of 16.4 ps passes.
+     - High
+     - The delay bench prints each sample's settled delay less the nominal
+       settled delay and sets no as_printed, so both ends are held within
+       15 ps of the nominal. The log prints the offset and the sigma apart.
+     - Not built yet. Comes with the delay bench ("Delay Monte Carlo bench
+       and the mismatch study"), whose tests hold a sample set just inside
+       and just outside on each side.
+   * - U2. A nominal simulated in the same call is not available to a bench
+       that runs one sample a call.
+     - Every call carries its sample's mismatch, a second settled run in
+       every call costs 37 to 51 CPU minutes, and the lock bench's delay is
+       8.6 ps short of settled.
+     - High
+     - The settled nominal delay of each corner is recorded in
+       ``design/codes.json`` from the long run that gives the settled
+       ``vauto``, and after each sign-off run our own check holds it within
+       0.5 ps of the same bench run at tt without mismatch.
+     - Partly. ``python -m potlock.benches.settled`` records the settled
+       ``vauto`` and delay of every corner from a 900 ns cold start on the
+       extracted macro ("Benches"). The check after sign-off comes with the
+       delay bench.
+   * - U3. A settling rate leaves several picoseconds still to settle when
+       the loop's time constant is near 100 ns.
+     - A rate r a cycle leaves r times tau over T. At 0.02 ps a cycle that
+       is 4 ps, and a sample whose ``vauto`` sits 0.12 V off would be read
+       4 ps short.
+     - High
+     - Each warm bench finds its own balance from runs with ``vauto`` held
+       by a source, presets there, and fails when the delay still to settle,
+       not its rate, exceeds 0.5 ps.
+     - Done for the charge and jitter benches (``potlock/benches/warm.py``,
+       tested in ``tests/test_warm.py``). The amount left is the drift of
+       ``vauto`` over the counting window times the loop's time constant,
+       the capacitance on ``vauto`` over the conductance that the held runs
+       measure, times the delay's sensitivity to ``vauto``. The delay bench
+       will use the same code.
+   * - U4. Each charge step was counted before it had settled.
+     - Each step moves the balance, since the reset branch carries 2Q/T
+       more than the precharge. With about 70 ns a step, each step is
+       counted at 0.4 of a time constant with two thirds of its move to
+       come.
+     - Medium
+     - The balance is found afresh at every step of the ladder.
+     - Done. The charge bench finds each step's balance and judges its
+       settling as above. A rerun with every step twice as long
+       (``--stretch 2``) gave the same least charge at every corner
+       ("Benches").
+   * - U5. The three warm benches did not fit the 35 minutes left on two
+       cores.
+     - Settled delay samples, ten jitter runs and settled ladders came to 83
+       to 105 CPU minutes against 71, so CI would take 66 to 77 minutes.
+     - High
+     - The balance preset shortens each warm run, the test stage loses most
+       of the fresh sizing run, and the budget takes every measured run
+       time.
+     - Partly. "Run time" gives the measured stages with the charge and
+       jitter benches. The delay bench's share is still a projection.
