@@ -63,9 +63,10 @@ signoff: build
 	$(PYTHON) -m potlock.accuracy --part benches --results $(SPEC) --folder build/accuracy_benches
 	$(PYTHON) -m potlock optical --responsivity $(RESPONSIVITY) --folder $(SPEC)/charge
 
+# two checks at a time, since the jitter hand check and the antenna run keep one core each
 test: build
 	$(PYTHON) -m unittest discover -s tests -t .
-	$(MAKE) accuracy pump-check guard-ring-check antenna band-check jitter-hand-check
+	$(MAKE) -j2 accuracy pump-check guard-ring-check antenna band-check jitter-hand-check
 
 # the equation model against ngspice runs of the schematic
 .PHONY: accuracy

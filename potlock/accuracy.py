@@ -31,6 +31,12 @@ PULSES_COUNTED = 40
 # cold start, long enough for the peak of `in` before vauto has risen
 COLD_STOP_NS = 10
 
+# The tool part takes slopes at crossings and runs at a 2 ps step. The period-model sweep reads only
+# edge times, where the free-running bench found 10 ps and 2 ps 0.15 % apart ("Benches"), so it
+# takes the 10 ps step at a fifth of the cost.
+TOOL_STEP_PS = 2
+SWEEP_STEP_PS = 10
+
 # period-model sweep around each corner's prediction
 SWEEP_VAUTO_V = 0.05
 SWEEP_UNITS = 2
@@ -62,7 +68,7 @@ def receiver(corner, code, charge=None):
     return "\n".join(lines)
 
 
-def dark_deck(corner, code, vauto):
+def dark_deck(corner, code, vauto, step_ps=TOOL_STEP_PS):
     vdd = corner["vdd"]
     return f"""* dark ring, vauto held, written by potlock.accuracy
 {receiver(corner, code)}
@@ -70,7 +76,7 @@ Vhold xdut.vauto 0 {vauto}
 Xtrip trip trip vdd 0 inverter
 .ic v(in)=0
 .control
-tran 2p {DARK_STOP_NS}n
+tran {step_ps:g}p {DARK_STOP_NS}n
 meas tran first when v(xdut.reset)={vdd / 2} rise={DARK_FIRST_EDGE}
 meas tran last when v(xdut.reset)={vdd / 2} rise={DARK_LAST_EDGE}
 meas tran trip_v find v(trip) at=1n
@@ -175,9 +181,10 @@ class Runner:
             self.results.update(pool.map(one, fresh))
         return {job[0]: self.results[job[0]] for job in jobs}
 
-    def dark_job(self, name, code, vauto):
-        tag = f"dark_{name}_code{code}_vauto{vauto:.3f}"
-        return tag, dark_deck(self.corners[name], code, vauto), ("first", "last", "trip_v", "cross", "dark_slope")
+    def dark_job(self, name, code, vauto, step_ps=TOOL_STEP_PS):
+        tag = f"dark_{name}_code{code}_vauto{vauto:.3f}_step{step_ps:g}p"
+        return tag, dark_deck(self.corners[name], code, vauto, step_ps), ("first", "last", "trip_v", "cross",
+                                                                         "dark_slope")
 
     def tool(self):
         """Dark frequency, dark and lit slopes and both margins at the tool-accuracy corners."""
@@ -269,14 +276,14 @@ class Runner:
             vautos = [round(entry["vauto"] + step, 3) for step in (-SWEEP_VAUTO_V, 0.0, SWEEP_VAUTO_V)]
             points[name] = sorted({(entry["code"], vauto) for vauto in vautos}
                                   | {(code, round(entry["vauto"], 3)) for code in trial_codes})
-        jobs = [self.dark_job(name, code, vauto) for name in names for code, vauto in points[name]]
+        jobs = [self.dark_job(name, code, vauto, SWEEP_STEP_PS) for name in names for code, vauto in points[name]]
         results = self.simulate(jobs)
 
         rows = []
         for name in names:
             receiver = self.receiver(name)
             for code, vauto in points[name]:
-                dark = results[self.dark_job(name, code, vauto)[0]]
+                dark = results[self.dark_job(name, code, vauto, SWEEP_STEP_PS)[0]]
                 frequency = (DARK_LAST_EDGE - DARK_FIRST_EDGE) / (dark["last"] - dark["first"])
                 rows.append(("period_model", name, f"code{code}_vauto{vauto:.3f}",
                              receiver.dark_frequency(vauto, code), frequency))
