@@ -506,7 +506,11 @@ balance, hold ``vauto`` for the preset periods and count 100 periods from
 ``warm.settle``, and if more than 0.5 ps is still to come it runs once more
 from the ``vauto`` it points to, and the noisy twin starts from there too.
 The added jitter is the rms of the edge-by-edge difference of the two delay
-sequences. The quiet twin then runs on past the window, a 10 mV step with a
+sequences. The bench also prints the quiet twin's own rms about its mean
+delay as ``jitter_floor_ps``, which is what a single run without a twin
+would report as jitter (design review R4), and ``python -m
+potlock.benches.held jitter_floor`` holds it below 0.2 ps at every corner
+after sign-off. The quiet twin then runs on past the window, a 10 mV step with a
 20 ps rise comes on vdd 50 ps after a pulse, and the supply sensitivity is
 the mean delay over 8 periods from the second period after the step less
 the mean over the 8 periods before it, per mV. Edges after the step are
@@ -603,13 +607,16 @@ slow against the period and fast against the duty loop, would use up the
 stretch row. The preview's -6.8 ps for a 10 mV step at tt compares with
 -5.5 ps here, where ``vauto`` has settled higher.
 
+Inside signoff the header sets the seed, and two runs of ``signoff sim
+signoff/clock_receiver.toml jitter --corner tt`` printed the same figures,
+0.1776 ps and -0.5528 ps/mV, with identical logs apart from the run times.
 At design time the kit's header carries no seed, and ngspice then seeds its
-generator from the clock, so two runs differ. Three design-time runs at tt
-gave 0.166 ps, 0.177 ps and 0.201 ps, each with a sensitivity of
--0.553 ps/mV. Inside signoff the header sets the seed, and two runs of
-``signoff sim signoff/clock_receiver.toml jitter --corner tt`` printed the
-same figures, 0.1776 ps and -0.5528 ps/mV, with identical logs apart from
-the run times.
+generator from the clock, so three early design-time runs at tt gave
+0.166 ps, 0.177 ps and 0.201 ps. Our design-time header now stands in for
+signoff's nominal one and sets seed 1, and two design-time runs at tt after
+that change both gave 0.1776 ps and -0.5528 ps/mV, the figures of the signoff
+runs, with a jitter floor of 0.0142 ps, the quiet twin's own rms over its
+100 periods.
 
 The step was checked on the decks of that signoff run, with its seed. Run
 again with a 1 ps printing step, the twins gave 0.1761 ps against 0.1776 ps,
@@ -621,21 +628,25 @@ every noise step cuts ngspice's internal step, so the bench refuses a TS
 shorter than five printing steps. Design-time runs with ``--step-ps 1`` and
 with ``--step-ps 1 --finer 4`` at tt gave 0.155 ps and 0.209 ps.
 
-``python -m potlock.benches.jitter --hand-check --corner tt`` checks one
-figure by hand. It runs the twins with the source on ``in`` alone and
-compares their added jitter with the source's white noise voltage on the
-node's own impedance, the static impedance with the holding resistor taken
-out since the receiver has none, over the slope of v(in) at Vm in the quiet
-twin. At tt that is 2.18 mV over 23.1 mV/ps, 0.094 ps, and three design-time
-runs gave ratios of 0.922, 0.947 and 0.962, inside the 20 % that the check
-allows. The command exits non-zero on a miss and takes 80 s to 100 s of one
-core. With the static impedance as held, 1.65 mV, the hand figure would be
-0.071 ps and the check would miss. The hand model holds at tt, but at the
-two other corners we tried it missed, by 21 % at ff and 1.26 V and by a
-factor of 4.8 at ss and 1.14 V. There ``in`` sits 240 mV below Vm when the
-pulse arrives, and the delay follows the level that ``in`` reaches after
-the pulse rather than the moment it crosses Vm. A seeded trial there gave 0.105 ps per mV of v(in) at
-the pulse's start, against 0.018 ps/mV from the slope at Vm.
+``python -m potlock.benches.jitter --hand-check --corner tt``, run by ``make
+test``, checks one figure against a hand calculation. It runs the twins with the source on
+``in`` alone and compares their added jitter with the source's white noise
+voltage on the node's own impedance, the static impedance with the holding
+resistor taken out since the receiver has none, over the slope of v(in) at
+Vm in the quiet twin. At tt that is 2.18 mV over 23.2 mV/ps, 0.094 ps. The
+rms of 100 edge differences scatters by about 10 % from seed to seed. Three
+unseeded runs over 100 periods gave ratios of 0.922, 0.947 and 0.962, but
+with seed 1 the ratio was 0.784, just outside the 20 % that the check
+allows. So the hand check counts 400 periods, where seed 1 gave 0.0859 ps,
+a ratio of 0.916, in 300 s of one core on a busy machine. The command exits
+non-zero on a miss. With the static impedance as held, 1.65 mV, the hand
+figure would be 0.071 ps. The hand model holds at tt, but at the two other
+corners we tried it missed, by 21 % at ff and 1.26 V and by a factor of 4.8
+at ss and 1.14 V. There ``in`` sits 240 mV below Vm when the pulse arrives,
+and the delay follows the level that ``in`` reaches after the pulse rather
+than the moment it crosses Vm. A seeded trial there gave 0.105 ps per mV of
+v(in) at the pulse's start, against 0.018 ps/mV from the slope at Vm. This
+stands in ``signoff/pending``.
 
 A whole bench call takes 120 s to 130 s of one core at a 10 ps step, about
 20 s to 25 s for the balance, 13 s for the five .noise decks, 24 s for the

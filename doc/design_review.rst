@@ -459,8 +459,8 @@ Third review
 The plan's changes after the first whole sign-off (the delay figure, the
 settled presets, the charge ladder, the model held to the extracted macro, the
 optical entry point and the measured budget) were read by one reviewer with
-the requirements, the plan and the landed design's figures, working cases by
-hand. Five faults were found, U1 to U5, and the plan carries each fix.
+the requirements, the plan and the landed design's figures, working cases
+with hand calculations. Five faults were found, U1 to U5, and the plan carries each fix.
 
 .. list-table::
    :header-rows: 1

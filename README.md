@@ -31,7 +31,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic 
 | command | what it does |
 |---|---|
 | `make` | builds every netlist into `build/spice/` and every GDS into `build/gds/`, runs `signoff run signoff/clock_receiver.toml`, then holds the lock bench's peak of `in` to 1.5 V and every bench's code to the committed one, compares the model's least charge and jitter with the benches (`python -m potlock.accuracy --part benches`) and prints the least charge as optical power at 0.5 A/W |
-| `make test` | builds the same views, runs the unit tests, then the model's comparison with ngspice (`make accuracy`), the charge pump's checks (`make pump-check`), the guard-ring check (`make guard-ring-check`), the kit's antenna rules on the macro (`make antenna`) and the free-running band at every corner (`make band-check`) |
+| `make test` | builds the same views, runs the unit tests, then the model's comparison with ngspice (`make accuracy`), the charge pump's checks (`make pump-check`), the guard-ring check (`make guard-ring-check`), the kit's antenna rules on the macro (`make antenna`), the free-running band at every corner at the settled `vauto` (`make band-check`) and the jitter bench against a hand calculation at tt (`make jitter-hand-check`) |
 
 `bash .ci/run` is the CI job. It installs what is missing, runs both commands from a clean build, prints `signoff/pending` and fails when sign-off says FAIL or ERROR.
 
@@ -69,13 +69,15 @@ The benches run on the extracted macro at every corner, each at the DAC code tha
 |---|---|---|
 | `python -m potlock.benches.lock` | `signoff run`, as a command bench | count_difference, phase_spread_ps, lock_time_ns, supply_current_ua, duty_percent, in_peak_v, dac_code, margin_in_mv, margin_reset_ps, vauto_v |
 | `python -m potlock.benches.charge` | `signoff run`, as a command bench | min_lock_charge_fc, the delay at each locked step of the charge ladder, settle_left_ps, dac_code |
-| `python -m potlock.benches.jitter` | `signoff run`, as a command bench | added_jitter_ps, supply_sensitivity_ps_per_mv, the static noise figures, dac_code |
+| `python -m potlock.benches.jitter` | `signoff run`, as a command bench | added_jitter_ps, jitter_floor_ps, supply_sensitivity_ps_per_mv, the static noise figures, dac_code |
 | `python -m potlock.benches.free_running` | `make band-check`, since no row of the specification uses it | frequency_ghz |
 | `python -m potlock.benches.harmonic` | on request at design time, on the schematic | count_difference and phase spread after a seeded divide-by-two state ("Harmonic test", `doc/harmonic.rst`) |
 
 The charge and jitter benches start warm. Each finds the duty loop's balance point from short runs with `vauto` held by a source, presets `vauto` there and fails when more than 0.5 ps of delay is still to settle (`potlock/benches/warm.py`).
 
-`python -m potlock codes --search` runs the lock search on the extracted netlist at design time and writes `design/codes.json`. `python -m potlock.benches.settled` then runs a 900 ns cold start at each corner's committed code and records the settled `vauto` and delay beside the code; the band check and the warm benches start from that value. It takes about 20 minutes with six runs at a time and never runs in CI. `python -m potlock.benches.held` holds a printed figure to our own limits at every corner: after `signoff run`, the lock bench's peak of `in` to 1.5 V and its printed code to the committed one, and in `make band-check` the free-running frequency to 1.6 GHz to 2.0 GHz.
+`python -m potlock codes --search` runs the lock search on the extracted netlist at design time and writes `design/codes.json`. It takes about 20 minutes with six runs at a time and never runs in CI. `python -m potlock.benches.settled` then runs a 900 ns cold start at each corner's committed code and records the settled `vauto` and delay beside the code. The band check and the warm benches start from that `vauto`.
+
+`python -m potlock.benches.held` holds a printed figure to our own limits at every corner. After `signoff run` it holds the lock bench's peak of `in` to 1.5 V, every bench's printed code to the committed one and the jitter bench's `jitter_floor_ps`, the quiet twin's own rms, to 0.2 ps. In `make band-check` it holds the free-running frequency to 1.6 GHz to 2.0 GHz.
 
 ## Optical input
 
