@@ -243,7 +243,8 @@ taken from the steps above it, which can only make it larger.
 
 Run at design time with ``python -m potlock.benches.charge --corner CORNER
 --netlist build/extracted/clock_receiver.spice`` on the extracted netlist of
-commit 74e5e81, at the committed codes:
+commit 74e5e81, at the committed codes. The ``signoff run`` of the CI run of
+commit 4837493 printed the same least charges and delays to the digit.
 
 .. list-table::
    :header-rows: 1
@@ -529,12 +530,11 @@ for ``reset``, 0.079 ps for ``out_b`` and 0.070 ps for ``out``. At ss and
 1.14 V the estimate for ``in`` was 0.5 % of the sum, but its source alone
 added 0.19 ps of the 0.31 ps.
 
-Results at the committed codes, from design-time runs of ``python3 -m
-potlock.benches.jitter --corner CORNER --netlist
-build/extracted/clock_receiver.spice`` on the extracted netlist of the tree
-after commit 74e5e81. The supply noise columns give the rms noise on vdd
-that would use up each row together with the added jitter, as the root of
-the row squared less the jitter squared, over the sensitivity.
+Results at the committed codes, from the ``signoff run`` of the CI run of
+commit 4837493 on a clean clone, each corner's bench at signoff's nominal
+seed. The supply noise columns give the rms noise on vdd that would use up
+each row together with the added jitter, as the root of the row squared less
+the jitter squared, over the sensitivity.
 
 .. list-table::
    :header-rows: 1
@@ -545,6 +545,7 @@ the row squared less the jitter squared, over the sensitivity.
      - Static rms, transient against .noise (mV)
      - TS (ps)
      - Added jitter (ps)
+     - Jitter floor (ps)
      - Supply sensitivity (ps/mV)
      - Supply noise for 3 ps (mV rms)
      - Supply noise for 1 ps (mV rms)
@@ -552,53 +553,58 @@ the row squared less the jitter squared, over the sensitivity.
    * - tt
      - 2.27
      - 128
-     - 1.58 against 1.60
+     - 1.62 against 1.60
      - 100
-     - 0.17
+     - 0.18
+     - 0.014
      - -0.55
      - 5.4
      - 1.8
-     - 130
+     - 131
    * - ss_1v14
      - 2.47
      - 145
-     - 1.63 against 1.71
+     - 1.73 against 1.71
      - 100
      - 0.31
+     - 0.054
      - -0.89
      - 3.3
      - 1.1
-     - 131
+     - 153
    * - ss_1v26
      - 2.33
      - 127
-     - 1.61 against 1.64
+     - 1.65 against 1.64
      - 125
-     - 0.18
+     - 0.21
+     - 0.025
      - -0.59
      - 5.1
      - 1.7
-     - 127
+     - 153
    * - ff_1v14
      - 2.13
      - 124
-     - 1.50 against 1.53
+     - 1.55 against 1.53
      - 125
-     - 0.18
+     - 0.19
+     - 0.009
      - -0.49
      - 6.1
      - 2.0
-     - 121
+     - 143
    * - ff_1v26
      - 1.81
-     - 107
-     - 1.35 against 1.40
+     - 106
+     - 1.42 against 1.40
      - 125
-     - 0.14
+     - 0.16
+     - 0.006
      - -0.34
      - 8.8
      - 2.9
-     - 125
+     - 137
 
 The added jitter passes the 3 ps row and the 1 ps stretch row at every
 corner with a wide margin, and the static check lay within 5 % at every

@@ -2,10 +2,11 @@ Run time
 ========
 
 The plan's budget table ("Potlock architecture", section "Budgets") was an
-estimate until a whole sign-off run with a bench in it was timed. The figures
-below come from ``taskset -c 0,1 bash .ci/run`` with an empty HOME on a clean
-clone of commit 59e1ba6, pinned to two cores, with every other process of the
-machine kept off those two cores.
+estimate until whole sign-off runs with benches in them were timed. The
+figures below come from ``taskset -c 2,3 bash .ci/run`` with an empty HOME on
+a clean clone of commit 5d55092, pinned to two cores that no other process
+of ours used. Another CI run of the earlier commit 4837493 ran on two other
+cores at the same time, so the two shared the machine's memory.
 
 CI stages
 ---------
@@ -20,20 +21,26 @@ CI stages
      - 0 s
      - make and patch were present, so nothing was installed
    * - test
-     - 1328 s
-     - Python package install, every netlist and GDS, 367 unit tests (608 s,
-       most of it the fresh sizing run), ``make accuracy``, ``make
-       pump-check``, ``make guard-ring-check``, ``make antenna`` and ``make
-       band-check``
+     - 922 s
+     - Python package install, every netlist and GDS, 543 unit tests
+       (136 s, the fresh sizing run now under a minute), then two at a time
+       ``make accuracy``, ``make pump-check``, ``make guard-ring-check``,
+       ``make antenna``, ``make band-check`` and ``make jitter-hand-check``
    * - signoff
-     - 1002 s
+     - 2318 s
      - the whole ``signoff run`` on a fresh build, then our checks of the
-       peak of ``in``
+       peak of ``in``, the codes and the jitter floor, the model against the
+       charge and jitter benches and the optical report
    * - whole CI
-     - 2330 s, about 39 minutes
+     - 3240 s, 54 minutes
      - the sum of the stages
 
-Inside that sign-off run, by signoff's report:
+The run of commit 4837493 took 1554 s for the test stage, when the accuracy
+test's period-model sweep still ran at a 2 ps step and the checks after the
+unit tests ran one at a time, and 2433 s for sign-off, 3987 s in all. Taking
+the sweep to a 10 ps step and running two checks at a time saved 632 s.
+
+Inside the sign-off run of commit 5d55092, by signoff's report:
 
 .. list-table::
    :header-rows: 1
@@ -42,22 +49,81 @@ Inside that sign-off run, by signoff's report:
      - Time
      - Runs
    * - DRC, ten cells
-     - 70 s
+     - 123 s
      - the kit's KLayout deck
    * - LVS and extraction, ten cells
-     - 6 s each
+     - 8 s each
      - Magic and Netgen
-   * - spec, the lock bench
-     - 167 s
-     - five cold-start runs of 183.5 ns on the extracted netlist, 48 s to 52 s
-       each on one thread, two at a time
+   * - spec, the lock, charge and jitter benches
+     - 1284 s
+     - fifteen command benches on the extracted netlist, which signoff ran
+       side by side, more of them at once than the two cores
    * - faults, six entries
-     - 834 s
-     - from the run folders' times: the spacing cut 2.5 minutes, the other
-       two layout faults under a minute each, the slope-sign fault 5.7
-       minutes (the accuracy runs on the clean and the patched copy), and the
-       quarter-width precharge 10.4 minutes (a rebuild, extraction and five
-       lock runs, sharing the two cores with the slope fault)
+     - 1016 s
+     - the three layout faults, the guard-ring and slope-sign faults, and the
+       quarter-width precharge, which rebuilds, extracts and runs five lock
+       benches
+
+Each bench prints its own time. These are the times of the sign-off run of
+commit 4837493, with up to eight benches sharing two cores, so they hold
+waiting as well as work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_1v14
+     - ss_1v26
+     - ff_1v14
+     - ff_1v26
+   * - lock, 183.5 ns cold start (s)
+     - 95
+     - 92
+     - 99
+     - 97
+     - 93
+   * - charge, steps locked, then one that fails
+     - 7, the floor held
+     - 3
+     - 7, the floor held
+     - 5
+     - 4
+   * - charge (s)
+     - 350
+     - 260
+     - 308
+     - 241
+     - 239
+   * - jitter (s of CPU)
+     - 131
+     - 153
+     - 153
+     - 143
+     - 137
+
+A jitter call spends about 27 s on the balance, 15 s on the five .noise
+decks, 28 s on the static check and 30 s to 50 s on each twin. A charge step
+costs two held runs of 13.5 ns, one AC point and a free run of 46.5 ns, about
+75 ns of simulation, and a step whose settling misses the bound adds a free
+run. The first held run of a call waits 30 ns for the slow nodes.
+
+Against the plan
+----------------
+
+The plan budgeted 12 CPU minutes for the charge ladders and 13 for the jitter
+pairs. Design-time runs on our busy development machine took 190 s to 300 s
+for a charge call and 120 s to 165 s for a jitter call, so the ladders come
+to about 20 CPU minutes, above the plan, and the jitter pairs to about 12. The whole CI now
+takes about 54 minutes on two cores, inside the 60 minutes, but the
+40-sample delay bench of the next issue does not fit on top of it as things
+stand. At about 100 ns a sample, as the plan expects with the balance preset,
+and with two held runs and an AC point beside each, the 40 samples come to
+about 25 CPU minutes, 12 minutes on two cores. The largest items left to
+shorten are the faults stage (the quarter-width fault's rebuild and five
+lock runs, and the slope fault's accuracy runs at a 2 ps step), the accuracy
+test's tool part at 2 ps, and the charge ladder's lower steps, which are
+characterisation.
 
 Where the lock bench's time goes
 --------------------------------
@@ -78,48 +144,6 @@ digits. The free-running bench took the same step: 13 s instead of 43 s at
 tt on the extracted netlist, with 1.342 GHz against 1.344 GHz. A looser
 ``reltol`` bought 10 % in an earlier measurement ("IHP SG13G2 facts",
 section "Speed") and was not taken.
-
-Projection
-----------
-
-From the measured 52 s of a 183.5 ns run, with run time taken in proportion
-to simulated time and, for the jitter bench's 1 ps trnoise step, eight times
-the 10 ps time:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Item
-     - Runs
-     - CPU minutes
-   * - lock, cold start, 183.5 ns (measured)
-     - 5
-     - 4.3
-   * - charge, warm start, about 250 ns
-     - 5
-     - 6
-   * - jitter, twin warm runs of 60 ns at a 1 ps step
-     - 5 pairs
-     - 23
-   * - delay, warm start, 30 ns
-     - 40
-     - 6
-   * - quarter-width precharge fault (measured)
-     - 5
-     - about 6
-   * - DRC, LVS, extraction, the other five faults (measured)
-     - 
-     - about 14
-   * - whole sign-off run
-     - 
-     - about 59, so 30 minutes on two cores
-
-With the test stage's 22 minutes, the whole CI would come to about 52
-minutes on two cores, inside the 60 minutes but with little room. The
-jitter bench's step is the largest item, so its trnoise step from the .noise
-bandwidth and its run length are the next things to measure. Of the test
-stage, the fresh sizing run and the slope-sign fault's second accuracy run
-are the largest parts we could shorten.
 
 Sizing run
 ----------

@@ -26,7 +26,8 @@ BRACKET_V = 0.015
 MOST_POINTS = 6
 LOWEST_V = 0.05
 
-# A free run holds vauto at the preset while the ring locks, then lets it go and waits a little.
+# A free run holds vauto at the preset for 10 ns, while the ring locks and the slow nodes finish
+# settling, then lets it go and waits 3 ns.
 PRESET_PERIODS = 20
 SETTLE_PERIODS = 6
 
