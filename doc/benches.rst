@@ -503,9 +503,10 @@ where it misses. The flicker part, which the sources leave out, adds 9 % to
 The quiet twin carries the same sources scaled down by 1000, because the
 sources' breakpoints alone move the edges. Both twins start from the
 balance, hold ``vauto`` for the preset periods and count 100 periods from
-``warm.window_start()``. The quiet twin's settling is judged by
-``warm.settle``, and if more than 0.5 ps is still to come it runs once more
-from the ``vauto`` it points to, and the noisy twin starts from there too.
+``warm.window_start()``. The quiet twin is run by ``Warm.settled_free``,
+as the charge bench's steps are, so when more than 0.5 ps is still to come
+it runs again from the preset that the warm start's correction points to,
+at most twice, and the noisy twin starts from the last preset too.
 The added jitter is the rms of the edge-by-edge difference of the two delay
 sequences. The bench also prints the quiet twin's own rms about its mean
 delay as ``jitter_floor_ps``, which is what a single run without a twin

@@ -154,14 +154,14 @@ class SettledFree(unittest.TestCase):
         return trace
 
     def test_settled_run_is_not_repeated(self):
-        presets, (_, _, result, settle) = self.runs(self.drifting([1e3]))
+        presets, (_, _, result, settle, _) = self.runs(self.drifting([1e3]))
         self.assertEqual(presets, [0.561])
         self.assertEqual(result.count_difference, 0)
         self.assertLess(abs(settle.delay_left_s), warm.SETTLE_LIMIT_S)
 
     def test_drifting_run_is_run_again_from_its_end(self):
         # 1e5 V/s over tau = 1.2e-12 / 14e-6 s leaves 8.6 mV, about 1 ps of delay
-        presets, (_, _, _, settle) = self.runs(self.drifting([1e5, 0.0]))
+        presets, (_, _, _, settle, last) = self.runs(self.drifting([1e5, 0.0]))
         self.assertEqual(len(presets), 2)
         tau = 1.2e-12 / 14e-6
         middle = charge.count_start(1) + charge.WINDOW_PERIODS * PERIOD / 2
@@ -169,15 +169,16 @@ class SettledFree(unittest.TestCase):
         left = 1e5 * middle + 1e5 * tau - 1e5 * middle
         self.assertAlmostEqual(presets[1], 0.561 + left / math.exp(-(middle - release) / tau), delta=3e-4)
         self.assertAlmostEqual(settle.delay_left_s, 0.0, delta=1e-18)
+        self.assertEqual(last, presets[-1])
 
     def test_at_most_three_runs(self):
-        presets, (_, _, _, settle) = self.runs(self.drifting([1e5, 1e5, 1e5, 0.0]))
+        presets, (_, _, _, settle, _) = self.runs(self.drifting([1e5, 1e5, 1e5, 0.0]))
         self.assertEqual(len(presets), warm.FREE_ATTEMPTS)
         self.assertGreater(abs(settle.delay_left_s), warm.SETTLE_LIMIT_S)
 
     def test_unlocked_run_is_not_repeated(self):
         skip = int(charge.count_start(1) / PERIOD) + 10
-        presets, (_, _, result, _) = self.runs(self.drifting([1e5, 0.0], skip=skip))
+        presets, (_, _, result, _, _) = self.runs(self.drifting([1e5, 0.0], skip=skip))
         self.assertEqual(len(presets), 1)
         self.assertEqual(result.count_difference, 1)
 
@@ -203,7 +204,7 @@ class FakeWarm:
         edges, left_ps = self.outcomes[charge_fc]
         result = counters.Count(64, edges, tuple([230 * PS] * 64))
         settle = warm.Settle(0.56, 0.0, left_ps * 1e-3 / 0.12, left_ps * PS)
-        return None, None, result, settle
+        return None, None, result, settle, found.vauto + offset
 
 
 class Runs(unittest.TestCase):

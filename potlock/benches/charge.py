@@ -118,7 +118,7 @@ def run_ladder(bench, settled, floor_fc=FLOOR_FC, stretch=1, limits=None, report
         balances.append(found.vauto)
         charges.append(charge)
 
-        _, _, result, settle = runs.settled_free(f"{name}_count", f"charge bench, {charge:g} fC", charge, found,
+        _, _, result, settle, _ = runs.settled_free(f"{name}_count", f"charge bench, {charge:g} fC", charge, found,
                                                  stop_s(stretch), count_start(stretch), WINDOW_PERIODS, offset)
         failure = judge_step(result, limits)
         if failure:

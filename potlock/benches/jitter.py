@@ -609,22 +609,15 @@ class Jitter:
                           self.step_s)
 
     def quiet(self, name, balance, sources, stop_s, step_at_s=None, periods=WINDOW_PERIODS):
-        """The quiet twin from the balance, run once more from where its vauto points when more than the
-        bound is still to settle; the preset that it settled from, its trace, window and settling."""
-        preset = balance.vauto
-        for attempt in range(2):
-            title = f"jitter bench, quiet twin from {preset:.4f} V"
-            trace = self.twin(name if attempt == 0 else f"{name}_again", title, preset, sources, stop_s, QUIET_NAMES,
-                              step_at_s)
-            peaks, edges, span = window(trace, self.bench.vdd, periods)
-            left = warm.settle(trace["time"], trace["v(xdut.vauto)"], span, balance)
-            if abs(left.delay_left_s) <= warm.SETTLE_LIMIT_S:
-                break
-            self.report(f"jitter: {left.delay_left_s * 1e12:+.2f} ps still to settle from {preset:.4f} V, "
-                        f"so the quiet twin runs again from {left.vauto + left.vauto_left:.4f} V")
-            preset = left.vauto + left.vauto_left
+        """The quiet twin from the balance, run again by warm.settled_free while too much is still to
+        settle; the preset that it settled from, its trace, window and settling."""
+        extra = source_lines(sources, self.noise_step)
+        power = None if step_at_s is None else supply(self.bench.vdd, step_at_s)
+        trace, _, _, left, preset = self.timed(name, self.warm.settled_free, name, "jitter bench, quiet twin",
+                                               CHARGE_FC, balance, stop_s, warm.window_start(), periods, 0.0, extra,
+                                               QUIET_NAMES, power, self.step_s)
         check_settle(left)
-        return preset, trace, (peaks, edges, span), left
+        return preset, trace, window(trace, self.bench.vdd, periods), left
 
     def pick_step(self, found):
         self.noise_step = noise_step(found.pole_hz, finer=self.finer)
@@ -663,8 +656,6 @@ def estimates(trace, spectra, vdd, edges):
 
 
 def check_settle(left):
-    if left.delay_left_s is None:
-        raise JitterError("the held runs give no delay, so the quiet twin's settling cannot be judged")
     if abs(left.delay_left_s) > warm.SETTLE_LIMIT_S:
         raise JitterError(f"{left.delay_left_s * 1e12:.2f} ps of delay is still to settle in the quiet twin "
                           f"({left.vauto_left * 1e3:.2f} mV of vauto), more than {warm.SETTLE_LIMIT_S * 1e12:g} ps")

@@ -365,9 +365,9 @@ class Warm:
             points.append(self.held(f"{name}_held{len(points) + 1}", charge_fc, vauto))
 
     def settled_free(self, name, title, charge_fc, found, stop_s, start_s, periods, offset=0.0, extra=(),
-                     names=FREE_NAMES, supply=None):
-        """A free run from the balance, counted over whole periods from start_s, and run once more from
-        the end that it points to when more than the bound is still to settle.
+                     names=FREE_NAMES, supply=None, step_s=STEP_S):
+        """A free run from the balance, counted over whole periods from start_s, and run again from the
+        end that it points to when more than the bound is still to settle; also the preset it ran from.
 
         The held runs measure the loop's conductance well, since the small drift of the pump's current
         that is still left in them is common to both, but their zero lies a few millivolts from the
@@ -379,7 +379,7 @@ class Warm:
         tried = []
         for attempt in range(FREE_ATTEMPTS):
             trace = self.free(name if attempt == 0 else f"{name}_again{attempt}", title, charge_fc, preset, stop_s,
-                              extra, names, supply)
+                              extra, names, supply, step_s)
             time = trace["time"]
             peaks = counters.pulse_times(time, trace["v(shape)"])
             edges = counters.rising_edges(time, trace["v(out)"], self.bench.vdd / 2)
@@ -391,7 +391,7 @@ class Warm:
             tried.append((preset, left.vauto_left))
             decay = math.exp(-((span.open_s + span.close_s) / 2 - release_s) / found.time_constant)
             preset = next_preset(tried, decay)
-        return trace, span, result, left
+        return trace, span, result, left, preset
 
     def free(self, name, title, charge_fc, preset, stop_s, extra=(), names=FREE_NAMES, supply=None, step_s=STEP_S):
         folder = self.bench.folder / name
