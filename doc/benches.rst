@@ -238,8 +238,9 @@ run of locked steps from 10 fC, and the mean delay of every locked step as
 ``delay_ps_at_Q_fc``. When 10 fC itself does not hold it prints no least
 charge, so the row fails, and when the 10 fC step cannot be judged the bench
 exits with an error. A lower step that has not settled within 0.5 ps after
-three free runs ends the ladder as not locked, so the least charge is then
-taken from the steps above it, which can only make it larger.
+three free runs, or whose ring slips so that no counting window clears its
+edges, ends the ladder as not locked, so the least charge is then taken from
+the steps above it, which can only make it larger.
 
 Run at design time with ``python -m potlock.benches.charge --corner CORNER
 --netlist build/extracted/clock_receiver.spice`` on the extracted netlist of

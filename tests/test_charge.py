@@ -201,6 +201,8 @@ class FakeWarm:
 
     def settled_free(self, name, title, charge_fc, found, stop_s, start_s, periods, offset=0.0, **options):
         self.runs += 1
+        if self.outcomes[charge_fc] is None:
+            raise counters.MeasureError("every window tried has a pulse or an edge within 25 ps of an end")
         edges, left_ps = self.outcomes[charge_fc]
         result = counters.Count(64, edges, tuple([230 * PS] * 64))
         settle = warm.Settle(0.56, 0.0, left_ps * 1e-3 / 0.12, left_ps * PS)
@@ -244,6 +246,13 @@ class Runs(unittest.TestCase):
         self.assertEqual([item.locked for item in steps], [True, False])
         self.assertIn("not settled", steps[-1].reason)
         self.assertEqual(charge.least_charge(steps), 10.0)
+
+    def test_lower_step_that_cannot_be_counted_ends_the_ladder(self):
+        steps = self.ladder({10.0: 0.56, 8.41: 0.53}, {10.0: (64, 0.1), 8.41: None})
+        self.assertEqual([item.locked for item in steps], [True, False])
+        self.assertIn("cannot be counted", steps[-1].reason)
+        with self.assertRaisesRegex(charge.ChargeError, "10 fC: every window"):
+            self.ladder({10.0: 0.56}, {10.0: None})
 
     def test_every_step_to_the_floor(self):
         balances = {value: 0.56 - 0.01 * index for index, value in enumerate(pulses.LADDER_FC)}

@@ -99,8 +99,9 @@ def stop_s(stretch):
 def run_ladder(bench, settled, floor_fc=FLOOR_FC, stretch=1, limits=None, report=print):
     """Every step down to the first that fails; raises when the 10 fC step cannot be judged.
 
-    A lower step whose delay does not settle within the bound after two presets ends the ladder, so
-    the least charge is then taken from the steps above it.
+    A lower step whose delay does not settle within the bound after three free runs, or whose run
+    cannot be counted because the ring slips past every window tried, ends the ladder, so the least
+    charge is then taken from the steps above it.
     """
     limits = limits or lock_limits()
     runs = warm.Warm(bench, COMMAND, stretch)
@@ -118,8 +119,15 @@ def run_ladder(bench, settled, floor_fc=FLOOR_FC, stretch=1, limits=None, report
         balances.append(found.vauto)
         charges.append(charge)
 
-        _, _, result, settle, _ = runs.settled_free(f"{name}_count", f"charge bench, {charge:g} fC", charge, found,
-                                                 stop_s(stretch), count_start(stretch), WINDOW_PERIODS, offset)
+        try:
+            _, _, result, settle, _ = runs.settled_free(f"{name}_count", f"charge bench, {charge:g} fC", charge,
+                                                        found, stop_s(stretch), count_start(stretch), WINDOW_PERIODS,
+                                                        offset)
+        except counters.MeasureError as error:
+            if not steps:
+                raise ChargeError(f"10 fC: {error}") from None
+            steps.append(Step(charge, False, f"cannot be counted: {error}"))
+            break
         failure = judge_step(result, limits)
         if failure:
             steps.append(Step(charge, False, failure, settle.vauto))
