@@ -661,3 +661,84 @@ A whole bench call takes 120 s to 130 s of one core at a 10 ps step, about
 static check and 30 s to 40 s for each twin. A quiet twin that must run
 again adds 30 s to 40 s. At ss and 1.14 V the quiet twin had 0.485 ps still
 to settle, close to the 0.5 ps bound.
+
+Delay bench
+-----------
+
+The delay bench (``potlock/benches/delay.py``) measures one mismatch sample
+a call for the row delay_spread. signoff runs it 40 times at tt, each sample
+with its own seed and the kit's mismatch sections, and once more without
+mismatch for our own stretch row delay_nominal. Each call runs the receiver
+at the committed code under 10 fC pulses and works as the charge bench's
+first step does.
+
+1. The sample finds its own balance from held runs of ``vauto``, starting
+   15 mV either side of the settled ``vauto`` that ``design/codes.json``
+   records for the corner, and an AC point gives the capacitance on
+   ``vauto`` there.
+2. A free run from that preset is counted over 64 periods from 13 ns.
+   When more than 0.5 ps of delay is still to settle, the run is repeated
+   from a corrected preset, at most three times, and a sample still
+   outside the bound fails with no figure.
+3. A DC sweep of ``in`` on the same macro, with ``vauto`` held at the
+   balance, gives INV1's trip point Vm. That deck holds the same devices
+   in the same order as the transient decks, so each device draws the same
+   mismatch. We checked this on a sample's header, where two decks with
+   different sources gave the same operating point to seven digits.
+
+The bench prints ``pulse_to_edge_ps``, the mean delay from pulse peak to the
+rising edge of ``out`` less the corner's settled delay, and beside it the raw
+delay, the settled ``vauto``, the delay still to settle, Vm and
+``trip_margin_mv``, the mean of Vm less v(in) at the pulses' starts. It sets
+no as_printed, so signoff holds both ends of the samples, the mean less and
+plus three sigma, within 15 ps of the nominal (design review U1).
+
+The nominal is the settled delay that ``python -m potlock.benches.settled``
+recorded from a 900 ns cold start, 230.04 ps at tt. After each sign-off run
+``python -m potlock.benches.spread`` holds the bench's run without mismatch
+within 0.5 ps of it, fails when a sample or that run printed another code
+than the committed one, and prints the samples' mean offset and sigma apart.
+
+Results from the ``signoff run`` of the CI run of commit 61b2d71, on the
+extracted netlist at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - run without mismatch
+     - 229.93 ps, -0.109 ps from the nominal
+   * - mean offset of the 40 samples
+     - -1.00 ps
+   * - sigma
+     - 8.62 ps
+   * - mean less and plus three sigma
+     - -26.84 ps and +24.85 ps, against 15 ps
+   * - balances of the samples
+     - 0.438 V to 0.681 V, nominal 0.563 V
+   * - correlation of the offset with Vm less v(in) at the pulse
+     - 0.867
+   * - correlation of the offset with the settled ``vauto``
+     - 0.850
+   * - correlation of the offset with Vm alone
+     - 0.123
+
+The row misses and stands in ``signoff/pending``. "Delay mismatch"
+(``doc/mismatch.rst``) names the devices behind the spread.
+
+Each sample's balance took two to five held runs, since a sample's balance
+lies up to 125 mV from the nominal one. 38 samples settled within the bound
+in one free run and two needed a second. The worst seed, 30, left 0.43 ps
+still to settle. The free run's length is fixed in periods, and no seed
+needed the third run. The 40 samples took 1337 s of wall time in all on two
+cores shared with the other benches.
+
+``python -m potlock.benches.delay_check``, run by ``make`` after sign-off,
+runs the first sample again with its own header, once at a 2 ps step and
+once with every settle four times longer, and holds both within 1 ps of the
+sample's figure. A rising edge taken for a falling one would move the delay
+by about 250 ps, and a factor of 2 by over 100 ps. Run on the sample of a
+design-time ``signoff sim`` with the same seed as CI, at commit 61b2d71, the
+sample's 228.11 ps compared with 227.53 ps at the 2 ps step (-0.58 ps) and
+227.91 ps from the longer run (-0.20 ps).

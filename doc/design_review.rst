@@ -291,13 +291,17 @@ cannot be held at the charge bench's lowest steps (S3).
        what the sizing computes.
      - Partly. ``tests/test_sizing.py`` holds the committed view equal to a
        fresh sizing run and the codes file equal to the prediction until a
-       search has run. The warm benches are not built yet.
+       search has run. The warm benches start from the settled ``vauto``
+       that ``design/codes.json`` records beside each code, never from the
+       sizing view.
    * - S6. The charge row rested on a 10 fC step that was never counted.
      - A warm bench counting only 5, 2.5 and 1.25 fC could see no locked
        step.
      - Medium
      - 10 fC is counted first, and nothing is printed when it does not lock.
-     - Not built yet. Comes with the charge bench.
+     - Done. The charge bench counts 10 fC first and fails the call when it
+       cannot be judged, tested in ``tests/test_charge.py``
+       (``test_nothing_printed_when_10_fc_fails`` and the cases after it).
    * - S7. Nets must cross the guard ring, and the check ignored crossings.
      - ``n1``, ``reset``, ``vauto``, ``tail`` and ``vdd`` cross a ring
        around INV1, the precharge and the reset device.
@@ -424,7 +428,9 @@ is fixed in this sizing, and each stands in ``signoff/pending``.
      - Medium
      - Have the lock bench fail when the settled ``vauto`` leaves 0.3 V to
        0.9 V, or list the fault with this analysis.
-     - Not built yet. Comes with the lock bench and the fault entry.
+     - Open. The fault entry runs the lock bench at all five corners, the
+       receiver still locks there, and the fault stands in
+       ``signoff/pending`` with that analysis (R7 above).
    * - T5. Unit switching kicks ``nbias``.
      - ``nbias`` showed 20 mV to 55 mV peak to peak, which moved the duty at
        ss and 1.14 V by 1.3 points through the pump's NMOS source.
@@ -481,9 +487,12 @@ with hand calculations. Five faults were found, U1 to U5, and the plan carries e
      - The delay bench prints each sample's settled delay less the nominal
        settled delay and sets no as_printed, so both ends are held within
        15 ps of the nominal. The log prints the offset and the sigma apart.
-     - Not built yet. Comes with the delay bench ("Delay Monte Carlo bench
-       and the mismatch study"), whose tests hold a sample set just inside
-       and just outside on each side.
+     - Done. The delay bench (``potlock/benches/delay.py``) sets no
+       as_printed, and ``python -m potlock.benches.spread`` prints the offset
+       and the sigma after each sign-off run. ``tests/test_spread.py`` builds
+       sample sets whose ends lie just inside and just outside 15 ps on each
+       side and checks the ends that the log prints. Holding them to the
+       row is signoff's, which our tests do not repeat.
    * - U2. A nominal simulated in the same call is not available to a bench
        that runs one sample a call.
      - Every call carries its sample's mismatch, a second settled run in
@@ -494,10 +503,13 @@ with hand calculations. Five faults were found, U1 to U5, and the plan carries e
        ``design/codes.json`` from the long run that gives the settled
        ``vauto``, and after each sign-off run our own check holds it within
        0.5 ps of the same bench run at tt without mismatch.
-     - Partly. ``python -m potlock.benches.settled`` records the settled
-       ``vauto`` and delay of every corner from a 900 ns cold start on the
-       extracted macro ("Benches"). The check after sign-off comes with the
-       delay bench.
+     - Done. ``python -m potlock.benches.settled`` records the settled
+       ``vauto`` and delay of every corner from a 900 ns cold start, and the
+       stretch row delay_nominal runs the delay bench at tt without mismatch
+       in every sign-off run. ``python -m potlock.benches.spread`` fails when
+       that run lies more than 0.5 ps from the record, tested with a nominal
+       0.6 ps stale on each side. In the CI run of commit 61b2d71 it lay
+       -0.109 ps off.
    * - U3. A settling rate leaves several picoseconds still to settle when
        the loop's time constant is near 100 ns.
      - A rate r a cycle leaves r times tau over T. At 0.02 ps a cycle that
@@ -512,7 +524,10 @@ with hand calculations. Five faults were found, U1 to U5, and the plan carries e
        ``vauto`` over the counting window times the loop's time constant,
        the capacitance on ``vauto`` over the conductance that the held runs
        measure, times the delay's sensitivity to ``vauto``. The delay bench
-       will use the same code.
+       uses the same code, and every one of its 40 samples in the CI run of
+       commit 61b2d71 settled within the bound, the worst leaving 0.43 ps.
+       ``python -m potlock.benches.delay_check`` runs the first sample again
+       with every settle four times longer after each sign-off run.
    * - U4. Each charge step was counted before it had settled.
      - Each step moves the balance, since the reset branch carries 2Q/T
        more than the precharge. With about 70 ns a step, each step is
@@ -532,5 +547,5 @@ with hand calculations. Five faults were found, U1 to U5, and the plan carries e
      - The balance preset shortens each warm run, the test stage loses most
        of the fresh sizing run, and the budget takes every measured run
        time.
-     - Partly. "Run time" gives the measured stages with the charge and
-       jitter benches. The delay bench's share is still a projection.
+     - Done. "Run time" gives the measured stages of a whole CI run with the
+       charge, jitter and delay benches, pinned to two cores.

@@ -204,7 +204,7 @@ def main(argv=None, environment=None):
 
     for line in figures(sample, bench.code):
         print(line)
-    seed = environment.get("SIGNOFF_SEED", "none")
+    seed = environment.get("SIGNOFF_SEED") or "none, no mismatch"
     print(f"delay: corner {bench.corner}, seed {seed}, delay {sample.delay_s * 1e12:.2f} ps against the nominal "
           f"{sample.nominal_s * 1e12:.2f} ps, {time.monotonic() - start:.0f} s")
     return 0

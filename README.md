@@ -30,7 +30,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic 
 
 | command | what it does |
 |---|---|
-| `make` | builds every netlist into `build/spice/` and every GDS into `build/gds/`, runs `signoff run signoff/clock_receiver.toml`, then holds the lock bench's peak of `in` to 1.5 V and every bench's code to the committed one, compares the model's least charge and jitter with the benches (`python -m potlock.accuracy --part benches`) and prints the least charge as optical power at 0.5 A/W |
+| `make` | builds every netlist into `build/spice/` and every GDS into `build/gds/`, runs `signoff run signoff/clock_receiver.toml`, then holds the lock bench's peak of `in` to 1.5 V and every bench's code to the committed one, prints the delay samples' offset and sigma with the nominal held to its record, checks the first sample against a finer and a longer run, compares the model's least charge and jitter with the benches (`python -m potlock.accuracy --part benches`) and prints the least charge as optical power at 0.5 A/W |
 | `make test` | builds the same views, runs the unit tests, then the model's comparison with ngspice (`make accuracy`), the charge pump's checks (`make pump-check`), the guard-ring check (`make guard-ring-check`), the kit's antenna rules on the macro (`make antenna`), the free-running band at every corner at the settled `vauto` (`make band-check`) and the jitter bench against a hand calculation at tt (`make jitter-hand-check`) |
 
 `bash .ci/run` is the CI job. It installs what is missing, runs both commands from a clean build, prints `signoff/pending` and fails when sign-off says FAIL or ERROR.
@@ -70,12 +70,15 @@ The benches run on the extracted macro at every corner, each at the DAC code tha
 | `python -m potlock.benches.lock` | `signoff run`, as a command bench | count_difference, phase_spread_ps, lock_time_ns, supply_current_ua, duty_percent, in_peak_v, dac_code, margin_in_mv, margin_reset_ps, vauto_v |
 | `python -m potlock.benches.charge` | `signoff run`, as a command bench | min_lock_charge_fc, the delay at each locked step of the charge ladder, settle_left_ps, dac_code |
 | `python -m potlock.benches.jitter` | `signoff run`, as a command bench | added_jitter_ps, jitter_floor_ps, supply_sensitivity_ps_per_mv, the static noise figures, dac_code |
+| `python -m potlock.benches.delay` | `signoff run`, as a command bench, 40 mismatch samples and one run without mismatch at tt | pulse_to_edge_ps, the sample's settled delay less the nominal of `design/codes.json`, and delay_ps, vauto_v, settle_left_ps, trip_mv, trip_margin_mv, phase_spread_ps, dac_code |
 | `python -m potlock.benches.free_running` | `make band-check`, since no row of the specification uses it | frequency_ghz |
 | `python -m potlock.benches.harmonic` | on request at design time, on the schematic | count_difference and phase spread after a seeded divide-by-two state ("Harmonic test", `doc/harmonic.rst`) |
 
-The charge and jitter benches start warm. Each finds the duty loop's balance point from short runs with `vauto` held by a source, presets `vauto` there and fails when more than 0.5 ps of delay is still to settle (`potlock/benches/warm.py`).
+The charge, jitter and delay benches start warm. Each finds the duty loop's balance point from short runs with `vauto` held by a source, presets `vauto` there and fails when more than 0.5 ps of delay is still to settle (`potlock/benches/warm.py`).
 
 `python -m potlock codes --search` runs the lock search on the extracted netlist at design time and writes `design/codes.json`. It takes about 20 minutes with six runs at a time and never runs in CI. `python -m potlock.benches.settled` then runs a 900 ns cold start at each corner's committed code and records the settled `vauto` and delay beside the code. The band check and the warm benches start from that `vauto`.
+
+After `signoff run`, `python -m potlock.benches.spread` prints the delay samples' mean offset and sigma and holds the run without mismatch within 0.5 ps of the recorded nominal, so that the nominal never goes stale, and every delay run's code to the committed one. `python -m potlock.benches.delay_check` runs the first sample again at a 2 ps step and with every settle four times longer and holds both within 1 ps of its figure. `python -m potlock.benches.mismatch` shifts the threshold and mobility of every device of the extracted macro one at a time at design time and writes each device's share of the delay's variance to `design/mismatch.json`, which "Delay mismatch" (`doc/mismatch.rst`) discusses.
 
 `python -m potlock.benches.held` holds a printed figure to our own limits at every corner. After `signoff run` it holds the lock bench's peak of `in` to 1.5 V, every bench's printed code to the committed one and the jitter bench's `jitter_floor_ps`, the quiet twin's own rms, to 0.2 ps. In `make band-check` it holds the free-running frequency to 1.6 GHz to 2.0 GHz.
 
@@ -98,8 +101,8 @@ signoff runs DRC, LVS and extraction on every cell. Three checks of our own cove
 | folder | contents |
 |---|---|
 | potlock/ | the tool: device table, equation model, sizing, netlister, tiler (`potlock/layout/`), benches (`potlock/benches/`), the model's checks, the layout checks (`potlock/checks/`), netlist comparison |
-| design/ | the sizing view, the committed codes with the lock search's runs, and the list of accepted misses |
+| design/ | the sizing view, the committed codes with the lock search's runs, the mismatch study's shifts, and the list of accepted misses |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; cases/ for inputs we write, faults/ for planted patches |
-| doc/ | design review table, the tuning change, the layout, the benches, the harmonic test and measured run time |
+| doc/ | design review table, the tuning change, the layout, the benches, the harmonic test, the delay mismatch study and measured run time |
 | build/ | everything make builds; never committed |
