@@ -160,13 +160,13 @@ class Nominal(unittest.TestCase):
         for garbled in (None, {**good, "delay_ps": "230"}, {**good, "delay_ps": 0}, {**good, "delay_ps": 2300},
                         {"vauto": 0.564, "run": "long"}):
             with self.subTest(settled=garbled), tempfile.TemporaryDirectory() as folder:
-                with self.assertRaises(delay.DelayError):
+                with self.assertRaises(warm.WarmError):
                     delay.nominal("tt", self.codes_file(folder, {"tt": self.entry(garbled)}))
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(delay.DelayError):
+            with self.assertRaises(warm.WarmError):
                 delay.nominal("tt", Path(folder) / "codes.json")
             path = self.codes_file(folder, {"ff_1v26": self.entry(good)})
-            with self.assertRaisesRegex(delay.DelayError, "tt"):
+            with self.assertRaisesRegex(warm.WarmError, "tt"):
                 delay.nominal("tt", path)
 
 

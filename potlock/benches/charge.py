@@ -168,13 +168,7 @@ def main(argv=None, environment=None):
         if arguments.stretch < 1:
             raise ChargeError(f"--stretch is {arguments.stretch}, and it must be 1 or more")
         if arguments.corner:
-            corners = spice.corners()
-            if arguments.corner not in corners:
-                raise ChargeError(f"the specification has no corner {arguments.corner}")
-            entry = corners[arguments.corner]
-            code, _ = lock.setting(arguments.corner)
-            bench = lock.Bench(arguments.corner, entry["vdd"], code, arguments.folder or FOLDER / arguments.corner,
-                               arguments.netlist, section=entry["section"], temp=entry["temp"])
+            bench = lock.at_corner(arguments.corner, arguments.folder or FOLDER / arguments.corner, arguments.netlist)
         else:
             if arguments.folder is not None:
                 raise ChargeError("--folder needs --corner")

@@ -49,13 +49,7 @@ class Sample:
 
 def nominal(corner, path=codes.CODES):
     """The corner's settled delay from the long cold start, s."""
-    try:
-        entry = codes.settled(path).get(corner)
-    except codes.CodesError as error:
-        raise DelayError(str(error)) from None
-    if entry is None:
-        raise DelayError(f"{path} has no settled delay for {corner}")
-    return entry["delay_ps"] * 1e-12
+    return warm.settled_point(corner, path)["delay_ps"] * 1e-12
 
 
 def count_start(stretch):
@@ -182,15 +176,9 @@ def main(argv=None, environment=None):
         if arguments.stretch < 1:
             raise DelayError(f"--stretch is {arguments.stretch}, and it must be 1 or more")
         if arguments.corner:
-            corners = spice.corners()
-            if arguments.corner not in corners:
-                raise DelayError(f"the specification has no corner {arguments.corner}")
-            entry = corners[arguments.corner]
-            code, _ = lock.setting(arguments.corner)
             header = Path(arguments.header).resolve() if arguments.header else None
-            bench = lock.Bench(arguments.corner, entry["vdd"], code,
-                               arguments.folder or FOLDER / arguments.corner, arguments.netlist, header=header,
-                               section=entry["section"], temp=entry["temp"])
+            bench = lock.at_corner(arguments.corner, arguments.folder or FOLDER / arguments.corner, arguments.netlist,
+                                   header)
         else:
             if arguments.folder is not None or arguments.header is not None:
                 raise DelayError("--folder and --header need --corner")

@@ -44,8 +44,7 @@ def sample_bench(sample, folder):
     for path in (header, cells):
         if not path.is_file():
             raise CheckError(f"the sample folder has no {path.name}")
-    code, _ = lock.setting(CORNER)
-    return lock.Bench(CORNER, spice.corners()[CORNER]["vdd"], code, folder, cells, header=header.resolve())
+    return lock.at_corner(CORNER, folder, cells, header.resolve())
 
 
 def compare(name, found_ps, recorded_ps, tolerance_ps=TOLERANCE_PS):

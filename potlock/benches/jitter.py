@@ -754,14 +754,7 @@ def run_hand(bench, guess, finer=1, step_s=warm.STEP_S, report=print):
 # the command
 
 def design_bench(arguments):
-    corners = spice.corners()
-    if arguments.corner not in corners:
-        raise JitterError(f"the specification has no corner {arguments.corner}")
-    entry = corners[arguments.corner]
-    code, _ = lock.setting(arguments.corner)
-    folder = arguments.folder or FOLDER / arguments.corner
-    return lock.Bench(arguments.corner, entry["vdd"], code, folder, arguments.netlist, section=entry["section"],
-                      temp=entry["temp"])
+    return lock.at_corner(arguments.corner, arguments.folder or FOLDER / arguments.corner, arguments.netlist)
 
 
 def cpu_seconds():

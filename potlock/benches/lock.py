@@ -268,6 +268,17 @@ def from_signoff(environment):
     return Bench(corner, vdd, code, folder, cells, header=Path(header).resolve()), 0.0
 
 
+def at_corner(name, folder, netlist_path, header=None):
+    """A design-time bench at the corner's committed code, with the kit's nominal header or the one given."""
+    corners = spice.corners()
+    if name not in corners:
+        raise BenchError(f"the specification has no corner {name}")
+    entry = corners[name]
+    code, _ = setting(name)
+    return Bench(name, entry["vdd"], code, folder, netlist_path, header=header, section=entry["section"],
+                 temp=entry["temp"])
+
+
 def from_arguments(arguments):
     corners = spice.corners()
     if arguments.corner not in corners:

@@ -206,14 +206,12 @@ def measure(bench, report=lambda line: None):
     return sample.delay_s + sample.delay_left_s, sample
 
 
-def job(name, header_text, netlist, folder, corner):
+def job(name, header_text, netlist, folder):
     folder = Path(folder).resolve() / name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(header_text)
-    code, _ = lock.setting(CORNER)
-    bench = lock.Bench(CORNER, corner["vdd"], code, folder, netlist, header=header)
-    return measure(bench)
+    return measure(lock.at_corner(CORNER, folder, netlist, header))
 
 
 def revision():
@@ -254,7 +252,7 @@ def main(argv=None):
         def one(entry):
             name, text, *_ = entry
             try:
-                return name, job(name, text, arguments.netlist, arguments.folder, corner)
+                return name, job(name, text, arguments.netlist, arguments.folder)
             except (delay.DelayError, warm.WarmError, counters.MeasureError, spice.SpiceError) as error:
                 return name, error
 

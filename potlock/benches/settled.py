@@ -80,22 +80,17 @@ def measure(trace, vdd, stop_s=STOP_S):
 
 
 def run(corner, netlist, folder, revision):
-    corners = spice.corners()
-    if corner not in corners:
-        raise SettledError(f"the specification has no corner {corner}")
-    entry = corners[corner]
     try:
-        code, _ = lock.setting(corner)
-        bench = lock.Bench(corner, entry["vdd"], code, folder, netlist, section=entry["section"], temp=entry["temp"])
+        bench = lock.at_corner(corner, folder, netlist)
         trace, _, _ = bench.run("long cold start for the settled operating point", stop_s=STOP_S)
     except lock.BenchError as error:
         raise SettledError(str(error)) from None
-    found = measure(trace, entry["vdd"])
+    found = measure(trace, bench.vdd)
     record = {"vauto": round(found.vauto, 4),
               "delay_ps": round(found.delay_s * 1e12, 2),
               "vauto_left_mv": round(found.vauto_left * 1e3, 3),
               "delay_left_ps": round(found.delay_left_s * 1e12, 3),
-              "run": (f"{COMMAND} at commit {revision} on the extracted netlist, cold start at code {code} "
+              "run": (f"{COMMAND} at commit {revision} on the extracted netlist, cold start at code {bench.code} "
                       f"for {STOP_S * 1e9:g} ns, means over the last {WINDOW_PERIODS} periods")}
     return corner, record
 

@@ -79,15 +79,20 @@ class Settle:
     delay_left_s: float
 
 
-def settled_vauto(corner, path=codes.CODES):
-    """The corner's settled vauto from the long cold start, where a warm bench starts its search."""
+def settled_point(corner, path=codes.CODES):
+    """The corner's settled vauto and delay from the long cold start."""
     try:
         entry = codes.settled(path).get(corner)
     except codes.CodesError as error:
         raise WarmError(str(error)) from None
     if entry is None:
         raise WarmError(f"{path} has no settled operating point for {corner}")
-    return entry["vauto"]
+    return entry
+
+
+def settled_vauto(corner, path=codes.CODES):
+    """Where a warm bench starts its search for the balance."""
+    return settled_point(corner, path)["vauto"]
 
 
 # decks
