@@ -99,6 +99,23 @@ class Shifts(unittest.TestCase):
         self.assertEqual(len(found), 4 * 9 - 2 * 3)
 
 
+class Ranked(unittest.TestCase):
+    def test_largest_share_first_in_either_order(self):
+        rows = [{"device": "X1", "ps_per_sigma": 1.0}, {"device": "X2", "ps_per_sigma": -2.0}]
+        for order in (rows, rows[::-1]):
+            with self.subTest(first=order[0]["device"]):
+                found, variance = mismatch.ranked(order)
+                self.assertEqual([row["device"] for row in found], ["X2", "X1"])
+                self.assertEqual([row["share"] for row in found], [0.8, 0.2])
+                self.assertEqual(variance, 5.0)
+
+    def test_no_movement_gives_no_shares(self):
+        with self.assertRaises(mismatch.StudyError):
+            mismatch.ranked([{"device": "X1", "ps_per_sigma": 0.0}])
+        with self.assertRaises(mismatch.StudyError):
+            mismatch.ranked([])
+
+
 class Kit(unittest.TestCase):
     def test_constants_by_kind(self):
         with tempfile.TemporaryDirectory() as folder:

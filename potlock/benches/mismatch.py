@@ -214,6 +214,15 @@ def job(name, header_text, netlist, folder):
     return measure(lock.at_corner(CORNER, folder, netlist, header))
 
 
+def ranked(rows):
+    """The rows with each one's share of the summed variance, largest first, and that sum, ps squared."""
+    variance = sum(row["ps_per_sigma"] ** 2 for row in rows)
+    if not variance > 0:
+        raise StudyError("no shift moved the delay, so no share can be given")
+    shared = [{**row, "share": round(row["ps_per_sigma"] ** 2 / variance, 5)} for row in rows]
+    return sorted(shared, key=lambda row: -row["share"]), variance
+
+
 def revision():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -278,10 +287,11 @@ def main(argv=None):
                      "w_um": round(device.w * 1e6, 4), "l_um": round(device.l * 1e6, 4), "parameter": parameter,
                      "sigma": float(f"{step / SHIFT_SIGMAS:.4g}"), "delay_ps": round(shifted_s * 1e12, 3),
                      "trip_mv": round(sample.trip_v * 1e3, 2), "ps_per_sigma": round(per_sigma_ps, 4)})
-    variance = sum(row["ps_per_sigma"] ** 2 for row in rows)
-    for row in rows:
-        row["share"] = round(row["ps_per_sigma"] ** 2 / variance, 5) if variance else 0.0
-    rows.sort(key=lambda row: -row["share"])
+    try:
+        rows, variance = ranked(rows)
+    except StudyError as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 1
     record = {"about": (f"Written by {COMMAND} at commit {commit} on the extracted netlist at tt. Each row shifts "
                         f"one parameter of one device by {SHIFT_SIGMAS:g} of the kit's sigmas with ngspice's alter "
                         "and runs the delay bench from its own balance; the delay is the window's mean plus what "
