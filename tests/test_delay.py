@@ -223,7 +223,7 @@ class Command(unittest.TestCase):
         return status, out.getvalue(), err.getvalue()
 
     def test_figures_printed(self):
-        sample = delay.Sample(232.5 * PS, 230 * PS, 0.1, 0.55, 0.549, 0.1 * PS, 0.603, 0.045)
+        sample = delay.Sample(232.5 * PS, 230 * PS, 0.1, 0.55, 0.1 * PS, 0.603, 0.045)
         status, out, _ = self.run_main(sample)
         self.assertEqual(status, 0)
         self.assertIn("pulse_to_edge_ps = 2.5\n", out)

@@ -11,7 +11,7 @@ PS = 1e-12
 
 
 def sample(delay_ps):
-    return delay.Sample(delay_ps * PS, 0.0, 0.1, 0.55, 0.55, 0.1 * PS, 0.6, 0.04)
+    return delay.Sample(delay_ps * PS, 0.0, 0.1, 0.55, 0.1 * PS, 0.6, 0.04)
 
 
 def sample_folder(folder, text="pulse_to_edge_ps = -1.9\ndelay_ps = 228.11\n", files=("header.spice", "cells.spice")):

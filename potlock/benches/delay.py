@@ -37,7 +37,6 @@ class Sample:
     nominal_s: float
     spread_ps: float
     vauto: float
-    balance: float
     delay_left_s: float
     trip_v: float
     margin_v: float
@@ -141,7 +140,7 @@ def run(bench, nominal_s, stretch=1, step_s=warm.STEP_S, report=print):
     trip_v = read_trip(folder / TRIP_TRACE)
 
     peaks = counters.pulse_times(trace["time"], trace["v(shape)"])
-    sample = Sample(float(np.mean(result.delays_s)), nominal_s, result.phase_spread_ps, settle.vauto, found.vauto,
+    sample = Sample(float(np.mean(result.delays_s)), nominal_s, result.phase_spread_ps, settle.vauto,
                     settle.delay_left_s, trip_v, margin(trace["time"], trace["v(in)"], peaks, span, trip_v))
     report(f"delay: balance {found.vauto:.4f} V from {len(found.points)} held runs, preset {preset:.4f} V, "
            f"{runs.runs} runs")
