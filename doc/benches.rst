@@ -699,8 +699,10 @@ recorded from a 900 ns cold start, 230.04 ps at tt. After each sign-off run
 within 0.5 ps of it, fails when a sample or that run printed another code
 than the committed one, and prints the samples' mean offset and sigma apart.
 
-Results from the ``signoff run`` of the CI run of commit 61b2d71, on the
-extracted netlist at tt:
+Results from the ``signoff run`` of the CI run of commit 94f7fd5, on the
+extracted netlist at tt. The CI run of commit 61b2d71 gave the same figures
+to the last digit.
+
 
 .. list-table::
    :header-rows: 1
@@ -728,17 +730,16 @@ The row misses and stands in ``signoff/pending``. "Delay mismatch"
 (``doc/mismatch.rst``) names the devices behind the spread.
 
 Each sample's balance took two to five held runs, since a sample's balance
-lies up to 125 mV from the nominal one. 38 samples settled within the bound
+lies up to 126 mV from the nominal one. 38 samples settled within the bound
 in one free run and two needed a second. The worst seed, 30, left 0.43 ps
 still to settle. The free run's length is fixed in periods, and no seed
-needed the third run. The 40 samples took 1337 s of wall time in all on two
-cores shared with the other benches.
+needed the third run. The 40 samples took 1390 s of wall time in all on two
+cores shared with the other benches ("Run time").
 
 ``python -m potlock.benches.delay_check``, run by ``make`` after sign-off,
 runs the first sample again with its own header, once at a 2 ps step and
 once with every settle four times longer, and holds both within 1 ps of the
 sample's figure. A rising edge taken for a falling one would move the delay
-by about 250 ps, and a factor of 2 by over 100 ps. Run on the sample of a
-design-time ``signoff sim`` with the same seed as CI, at commit 61b2d71, the
-sample's 228.11 ps compared with 227.53 ps at the 2 ps step (-0.58 ps) and
-227.91 ps from the longer run (-0.20 ps).
+by about 250 ps, and a factor of 2 by over 100 ps. In the CI run of commit
+94f7fd5 the first sample's 228.11 ps compared with 227.53 ps at the 2 ps
+step (-0.58 ps) and 227.91 ps from the longer run (-0.20 ps).

@@ -3,10 +3,10 @@ Run time
 
 The plan's budget table ("Potlock architecture", section "Budgets") was an
 estimate until whole sign-off runs with benches in them were timed. The
-figures below come from ``taskset -c 2,3 bash .ci/run`` with an empty HOME on
-a clean clone of commit 5d55092, pinned to two cores that no other process
-of ours used. Another CI run of the earlier commit 4837493 ran on two other
-cores at the same time, so the two shared the machine's memory.
+figures below come from ``taskset -c 0,1 bash .ci/run`` with an empty HOME on
+a clean clone of commit 94f7fd5, pinned to two cores that no other process
+used. The other six cores ran lighter work of ours at the same time, single
+delay runs and unit tests, so the two cores shared the machine's memory.
 
 CI stages
 ---------
@@ -21,26 +21,23 @@ CI stages
      - 0 s
      - make and patch were present, so nothing was installed
    * - test
-     - 922 s
-     - Python package install, every netlist and GDS, 543 unit tests
-       (136 s, the fresh sizing run now under a minute), then two at a time
-       ``make accuracy``, ``make pump-check``, ``make guard-ring-check``,
-       ``make antenna``, ``make band-check`` and ``make jitter-hand-check``
+     - 521 s
+     - Python package install, every netlist and GDS, 600 unit tests
+       (72 s), then two at a time ``make accuracy``, ``make pump-check``,
+       ``make guard-ring-check``, ``make antenna``, ``make band-check`` and
+       ``make jitter-hand-check``
    * - signoff
-     - 2318 s
+     - 1941 s
      - the whole ``signoff run`` on a fresh build, then our checks of the
-       peak of ``in``, the codes and the jitter floor, the model against the
-       charge and jitter benches and the optical report
+       peak of ``in``, the codes and the jitter floor, the delay samples'
+       spread and nominal, the first delay sample against a finer and a
+       longer run, the model against the charge and jitter benches and the
+       optical report
    * - whole CI
-     - 3240 s, 54 minutes
+     - 2462 s, 41 minutes
      - the sum of the stages
 
-The run of commit 4837493 took 1554 s for the test stage, when the accuracy
-test's period-model sweep still ran at a 2 ps step and the checks after the
-unit tests ran one at a time, and 2433 s for sign-off, 3987 s in all. Taking
-the sweep to a 10 ps step and running two checks at a time saved 632 s.
-
-Inside the sign-off run of commit 5d55092, by signoff's report:
+Inside that sign-off run, by signoff's report:
 
 .. list-table::
    :header-rows: 1
@@ -49,24 +46,23 @@ Inside the sign-off run of commit 5d55092, by signoff's report:
      - Time
      - Runs
    * - DRC, ten cells
-     - 123 s
+     - 56 s
      - the kit's KLayout deck
    * - LVS and extraction, ten cells
-     - 8 s each
+     - 4 s each
      - Magic and Netgen
-   * - spec, the lock, charge and jitter benches
-     - 1284 s
-     - fifteen command benches on the extracted netlist, which signoff ran
-       side by side, more of them at once than the two cores
+   * - spec, the lock, charge, jitter and delay benches
+     - 1426 s
+     - 56 command benches on the extracted netlist, which signoff ran side
+       by side, more of them at once than the two cores
    * - faults, six entries
-     - 1016 s
+     - 428 s
      - the three layout faults, the guard-ring and slope-sign faults, and the
        quarter-width precharge, which rebuilds, extracts and runs five lock
        benches
 
-Each bench prints its own time. These are the times of the sign-off run of
-commit 4837493, with up to eight benches sharing two cores, so they hold
-waiting as well as work.
+Each bench prints its own time, which holds waiting as well as work, since
+several benches shared the two cores.
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +74,11 @@ waiting as well as work.
      - ff_1v14
      - ff_1v26
    * - lock, 183.5 ns cold start (s)
-     - 95
-     - 92
-     - 99
-     - 97
-     - 93
+     - 40
+     - 44
+     - 50
+     - 58
+     - 41
    * - charge, steps locked, then one that fails
      - 7, the floor held
      - 3
@@ -90,40 +86,47 @@ waiting as well as work.
      - 5
      - 4
    * - charge (s)
-     - 350
-     - 260
-     - 308
-     - 241
-     - 239
-   * - jitter (s of CPU)
-     - 131
-     - 153
-     - 153
-     - 143
-     - 137
+     - 156
+     - 118
+     - 152
+     - 128
+     - 126
+   * - jitter (s)
+     - 72
+     - 89
+     - 75
+     - 72
+     - 79
 
-A jitter call spends about 27 s on the balance, 15 s on the five .noise
-decks, 28 s on the static check and 30 s to 50 s on each twin. A charge step
-costs two held runs of 13.5 ns, one AC point and a free run of 46.5 ns, about
-75 ns of simulation, and a step whose settling misses the bound adds a free
-run. The first held run of a call waits 30 ns for the slow nodes.
+The delay bench ran 41 times at tt, once without mismatch in 21 s and 40
+samples in 24 s to 58 s each, median 34 s and 1390 s in all. A sample costs
+two to five held runs, an AC point, one or two free runs of 46.5 ns and a DC
+sweep. Timed alone as a whole process on one otherwise idle core, the run
+without mismatch took 18.7 s, and three more runs while a CI run held two
+other cores took 28.7 s to 35.4 s, median 31.0 s.
+
+Earlier runs
+------------
+
+The CI run of commit 61b2d71, the first with the delay bench, took 2237 s
+(test 327 s, sign-off 1910 s, of which spec 1342 s and faults 557 s), with a
+40-sample design-time Monte Carlo and the timing of single checks running on
+the other cores. Before the delay bench, the run of commit 5d55092 took 3240
+s and that of commit 42bbd25 2661 s, both with another CI run on the same
+machine. The spread of these figures, 37 to 54 minutes for much the same
+work, is the machine's load, so we keep about ten minutes in hand below the
+60 minutes.
 
 Against the plan
 ----------------
 
-The plan budgeted 12 CPU minutes for the charge ladders and 13 for the jitter
-pairs. Design-time runs on our busy development machine took 190 s to 300 s
-for a charge call and 120 s to 165 s for a jitter call, so the ladders come
-to about 20 CPU minutes, above the plan, and the jitter pairs to about 12. The whole CI now
-takes about 54 minutes on two cores, inside the 60 minutes, but the
-40-sample delay bench of the next issue does not fit on top of it as things
-stand. At about 100 ns a sample, as the plan expects with the balance preset,
-and with two held runs and an AC point beside each, the 40 samples come to
-about 25 CPU minutes, 12 minutes on two cores. The largest items left to
-shorten are the faults stage (the quarter-width fault's rebuild and five
-lock runs, and the slope fault's accuracy runs at a 2 ps step), the accuracy
-test's tool part at 2 ps, and the charge ladder's lower steps, which are
-characterisation.
+The plan budgeted 12 CPU minutes for the charge ladders, 13 for the jitter
+pairs and 11 for the 40 delay samples. In the run of commit 94f7fd5 the
+ladders took 680 s of wall time, the jitter calls 387 s and the delay
+samples 1390 s, each bench sharing the two cores with the others. A delay
+sample is about three times the plan's 30 ns of simulation, because it
+finds its own balance first (design review U3), and that is where its time
+goes. The whole CI stays at 41 minutes, inside the 60.
 
 Where the lock bench's time goes
 --------------------------------
