@@ -139,8 +139,8 @@ class Kit(unittest.TestCase):
     def test_sigma_falls_with_the_root_of_the_area(self):
         with tempfile.TemporaryDirectory() as folder:
             table = mismatch.kit_mismatch(written(folder, "mismatch.lib", KIT))
-            small, large = mismatch.read_devices(written(folder, "two.spice", "X1 d g s b sg13_lv_nmos w=0.3u l=0.3u\n"
-                                                                               "X2 d g s b sg13_lv_nmos w=1.2u l=0.3u\n"))
+            text = "X1 d g s b sg13_lv_nmos w=0.3u l=0.3u\nX2 d g s b sg13_lv_nmos w=1.2u l=0.3u\n"
+            small, large = mismatch.read_devices(written(folder, "two.spice", text))
         self.assertAlmostEqual(mismatch.sigma(small, "delvto", table), 0.0039 / 0.3, places=12)
         self.assertAlmostEqual(mismatch.sigma(small, "delvto", table) / mismatch.sigma(large, "delvto", table), 2.0)
         self.assertAlmostEqual(mismatch.sigma(large, "factuo", table), 0.005 / math.sqrt(0.36), places=12)

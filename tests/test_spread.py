@@ -20,7 +20,8 @@ def write_runs(folder, offsets, nominal=-0.1, extra=None, code=13):
         run = folder / f"tt_sample_{seed}"
         run.mkdir(parents=True)
         lines = [] if offset is None else [f"pulse_to_edge_ps = {offset}"]
-        lines += [f"dac_code = {code}", f"trip_margin_mv = {10 * seed}", f"vauto_v = {0.5 + seed / 1000}", "trip_mv = 600"]
+        lines += [f"dac_code = {code}", f"trip_margin_mv = {10 * seed}", f"vauto_v = {0.5 + seed / 1000}",
+                  "trip_mv = 600"]
         (run / "command.log").write_text("\n".join(lines + (extra or [])) + "\n")
     return folder
 

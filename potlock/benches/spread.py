@@ -129,7 +129,8 @@ def main(argv=None):
           f"3 sigma {3 * result.sigma:.3f} ps")
     print(f"spread: the samples' ends lie at {result.low:+.3f} ps and {result.high:+.3f} ps from the nominal")
     for name in BESIDE:
-        print(f"spread: correlation of the offset with {name} {correlation(offsets, [entry[name] for entry in found]):+.3f}")
+        beside = [entry[name] for entry in found]
+        print(f"spread: correlation of the offset with {name} {correlation(offsets, beside):+.3f}")
     print(f"spread: the bench without mismatch lies {nominal[FIGURE]:+.3f} ps from the recorded nominal")
     reasons = [reason for reason in [stale(nominal[FIGURE]), *changes] if reason]
     for reason in reasons:
