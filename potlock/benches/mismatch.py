@@ -236,11 +236,14 @@ def main(argv=None):
     parser.add_argument("--netlist", default="build/extracted/clock_receiver.spice")
     parser.add_argument("--parameters", nargs="+", default=list(PARAMETERS), choices=PARAMETERS)
     parser.add_argument("--devices", nargs="+", help="device names (default: every device)")
+    parser.add_argument("--shift", type=float, default=SHIFT_SIGMAS, help="the shift in sigmas, to check linearity")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--output", default=str(OUTPUT))
     arguments = parser.parse_args(argv)
     try:
+        if arguments.shift == 0:
+            raise StudyError("a shift of 0 sigmas moves nothing")
         commit = revision()
         corner = spice.corners()[CORNER]
         base = spice.header(corner) + "\n.option seed=1"
@@ -253,7 +256,7 @@ def main(argv=None):
 
         work = [("nominal", base, None, None, None)]
         for device, parameter in shifts(devices, named, code, arguments.parameters):
-            step = SHIFT_SIGMAS * sigma(device, parameter, table)
+            step = arguments.shift * sigma(device, parameter, table)
             value = nominal_value(device, parameter) + step
             work.append((f"{device.name}_{parameter}", shifted_header(base, device, parameter, value), device,
                          parameter, step))
@@ -282,10 +285,10 @@ def main(argv=None):
             failed.append(f"{name}: {found}")
             continue
         shifted_s, sample = found
-        per_sigma_ps = (shifted_s - nominal_s) * 1e12 / SHIFT_SIGMAS
+        per_sigma_ps = (shifted_s - nominal_s) * 1e12 / arguments.shift
         rows.append({"device": device.name, "role": named[device.name], "model": device.model,
                      "w_um": round(device.w * 1e6, 4), "l_um": round(device.l * 1e6, 4), "parameter": parameter,
-                     "sigma": float(f"{step / SHIFT_SIGMAS:.4g}"), "delay_ps": round(shifted_s * 1e12, 3),
+                     "sigma": float(f"{step / arguments.shift:.4g}"), "delay_ps": round(shifted_s * 1e12, 3),
                      "trip_mv": round(sample.trip_v * 1e3, 2), "ps_per_sigma": round(per_sigma_ps, 4)})
     try:
         rows, variance = ranked(rows)
@@ -293,7 +296,7 @@ def main(argv=None):
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
     record = {"about": (f"Written by {COMMAND} at commit {commit} on the extracted netlist at tt. Each row shifts "
-                        f"one parameter of one device by {SHIFT_SIGMAS:g} of the kit's sigmas with ngspice's alter "
+                        f"one parameter of one device by {arguments.shift:g} of the kit's sigmas with ngspice's alter "
                         "and runs the delay bench from its own balance; the delay is the window's mean plus what "
                         "is still to settle, and ps_per_sigma is its change over the shift in sigmas."),
               "code": code,
