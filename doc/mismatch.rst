@@ -185,6 +185,43 @@ The root-sum-square of all 276 shifts is 8.85 ps, against the Monte Carlo's
 Thresholds carry 86.5 % of the variance, lengths 9.0 %, mobility 3.4 % and
 widths 1.2 %.
 
+The largest sensitivity was run again at other shifts with ``--devices X56
+--parameters delvto --shift S`` at commit dda648b, the DAC reference diode
+being X56 in the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shift of the diode's threshold
+     - Delay
+     - ps per sigma
+   * - -2 sigma
+     - 240.42 ps
+     - -5.19
+   * - -1 sigma
+     - 235.46 ps
+     - -5.41
+   * - none
+     - 230.05 ps
+     -
+   * - +1 sigma
+     - 223.38 ps
+     - -6.67
+   * - +2 sigma
+     - 216.01 ps
+     - -7.02
+
+The delay bends. A fit through the points at one sigma gives -6.04 ps per
+sigma with a curvature of -0.63 ps per sigma squared, so the +2 sigma shift
+of the study overstates this device's variance by about a third. With the
+fitted slope the root-sum-square becomes 8.09 ps, still within 7 % of the
+Monte Carlo. The curvature also moves the samples' mean by -0.63 ps, which
+is most of the -1.00 ps mean offset of the Monte Carlo.
+
+Vm of INV1 from the bench's DC sweep of the whole macro without mismatch,
+602.78 mV, agrees with the lock bench's separate DC run of the schematic
+inverter, 602.8 mV, in the sign-off run of the CI run of commit 94f7fd5.
+
 Two mechanisms stand out. The DAC reference diode sets ``nbias`` for all
 the unit sources and the pump's NMOS source and bias, so its threshold moves
 the reset branch's current and the pump's currents together. The loop
