@@ -40,7 +40,7 @@ The locked phase
 ----------------
 
 Each sample settles to its own balance point of the duty loop, and its
-``vauto`` lay anywhere from 0.438 V to 0.681 V against 0.563 V for the
+``vauto`` settled anywhere from 0.439 V to 0.679 V against 0.563 V for the
 nominal. Where ``vauto`` settles decides how far ``in`` has charged towards
 Vm when the pulse arrives. The bench prints Vm less v(in) at the pulses'
 starts, and the samples spread it from -278 mV to +233 mV around the
@@ -88,8 +88,8 @@ code 13 leaves off. Their threshold and mobility shifts moved the delay by at
 most 0.0005 ps per sigma, so their width and length were not run. Each
 device's share is its sensitivity in ps per sigma, squared, over the sum of
 all squares. The delay taken is the window's mean plus the bench's own
-estimate of what is still to settle. The run is
-the study at commit e6a19d4, which wrote ``design/mismatch.json``.
+estimate of what is still to settle. The run is the study at commit
+e6a19d4, which wrote ``design/mismatch.json``.
 
 The ten largest shifts:
 
@@ -227,10 +227,12 @@ the unit sources and the pump's NMOS source and bias, so its threshold moves
 the reset branch's current and the pump's currents together. The loop
 answers by settling at another ``vauto``, and the pulse lands at another
 point of the ring's ramp. With the unit sources and the pump's devices, this
-balance mechanism holds 73 % of the variance. The diode is drawn at the kit's 0.3 um by 0.3 um, where one sigma
-of threshold is 13 mV. The second mechanism is the edge's own path, INV1's
-NMOS, INV2's PMOS, INV3's NMOS and INV4's PMOS, the devices that switch on
-the way from the pulse to the rising edge of ``out``. All are drawn at the
+balance mechanism holds 73 % of the variance. The diode is drawn at the
+kit's 0.3 um by 0.3 um, where one sigma of threshold is 13 mV.
+
+The second mechanism is the edge's own path, INV1's NMOS, INV2's PMOS,
+INV3's NMOS and INV4's PMOS, the devices that switch on the way from the
+pulse to the rising edge of ``out``. All are drawn at the
 minimum length of 0.13 um, where 2 nm of length is 1.5 %, and they hold
 23 % of the variance.
 
@@ -267,18 +269,20 @@ own settled delay.
 Ten samples pin sigma down only loosely, and the 90 % interval of three
 sigma is 16.7 ps to 37.6 ps at ss and 11.0 ps to 24.9 ps at ff. At ss the
 samples' mean lies 7.2 ps below the nominal, while the pulse lands 80 mV to
-310 mV below Vm. The delay's response to mismatch is therefore not symmetric
-there, and we have not traced why yet. Since the row holds both ends about
-the nominal, such a shift adds to the spread.
+310 mV below Vm. At tt the diode's curvature gives most of the mean offset,
+and a stronger curvature at ss would give this one, but we have not run the
+shifts at ss to show it. Since the row holds both ends about the nominal,
+such a shift adds to the spread.
 
 What the re-sizing should try
 -----------------------------
 
 The row asks for both ends within 15 ps, so sigma must fall from 8.6 ps to
 5 ps with the mean on the nominal, or to 4.7 ps with today's mean offset of
--1 ps. The variance must fall to about a third. A first-order estimate scales each device's
-variance with its gate area and keeps the sensitivities as they are, which
-the re-sizing's own Monte Carlo must confirm.
+-1 ps. The variance must fall to about a third. A first-order estimate
+divides each device's variance by the factor on its gate area and keeps the
+sensitivities of the +2 sigma study as they are, which the re-sizing's own
+Monte Carlo must confirm.
 
 .. list-table::
    :header-rows: 1
@@ -306,5 +310,5 @@ DAC's area by their own factor. The inverters of the edge's path are the
 hard part, because a longer INV2 and INV4 slow the ring and load ``reset``
 and ``out_b``, which moves the band and the margins. A wider device at the
 same length lowers the threshold's share but not the length's. Their
-balance belongs to the re-sizing, which must
-also keep the mean offset small at ss, where it is -7.2 ps today.
+balance belongs to the re-sizing, which must also keep the mean offset small
+at ss, where it is -7.2 ps today.
