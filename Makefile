@@ -52,7 +52,8 @@ SPEC := build/signoff/clock_receiver/spec
 # the lock bench's peak of in, which signoff records only as printed, held to 1.5 V by our own check,
 # the code that each corner's bench printed held to the committed one, the quiet twin's own jitter held
 # to 0.2 ps (design review R4), the delay samples' offset and sigma with the nominal held to its record
-# (design review U2), the first sample against a 2 ps step and a longer settle, the model against the charge and jitter benches, and the least charge as optical power
+# (design review U2), the first delay sample against a 2 ps step and a longer settle, the model against
+# the charge and jitter benches, and the least charge as optical power
 signoff: build
 	signoff run signoff/clock_receiver.toml
 	$(PYTHON) -m potlock.benches.held in_peak $(SPEC)/lock
