@@ -102,9 +102,9 @@ The delay bench ran 41 times at tt, once without mismatch in 21 s and 40
 samples in 24 s to 58 s each, median 34 s and 1390 s in all. A sample costs
 two to five held runs, an AC point, one or two free runs of 46.5 ns and a DC
 sweep. Timed as a whole process, ``python -m potlock.benches.delay --corner
-tt`` on the extracted netlist took 18.7 s on one otherwise idle core at
-commit 61b2d71, and three more runs at commit 4b4e474, while a CI run held
-two other cores, took 28.7 s to 35.4 s, median 31.0 s.
+tt`` on the extracted netlist took 18.7 s on one otherwise idle core with
+the bench as commit 61b2d71 holds it, and three more runs at commit 4b4e474,
+while a CI run held two other cores, took 28.7 s to 35.4 s, median 31.0 s.
 
 Earlier runs
 ------------
