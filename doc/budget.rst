@@ -106,17 +106,19 @@ tt`` on the extracted netlist took 18.7 s on one otherwise idle core with
 the bench as commit 61b2d71 holds it, and three more runs at commit 4b4e474,
 while a CI run held two other cores, took 28.7 s to 35.4 s, median 31.0 s.
 
-Earlier runs
-------------
+Other runs
+----------
 
-The CI run of commit 61b2d71, the first with the delay bench, took 2237 s
-(test 327 s, sign-off 1910 s, of which spec 1342 s and faults 557 s), with a
-40-sample design-time Monte Carlo and the timing of single checks running on
-the other cores. Before the delay bench, the run of commit 5d55092 took 3240
-s and that of commit 42bbd25 2661 s, both with another CI run on the same
-machine. The spread of these figures, 37 to 54 minutes for much the same
-work, is the machine's load, so we keep about ten minutes in hand below the
-60 minutes.
+The CI run of commit 245d4f9, with the same benches and checks and the same
+pinning, took 2014 s (test 385 s, sign-off 1629 s, of which spec 1103 s and
+faults 428 s), while we ran nothing else on the machine. The CI run of
+commit 61b2d71, the first with the delay bench, took 2237 s (test 327 s,
+sign-off 1910 s, of which spec 1342 s and faults 557 s), with a 40-sample
+design-time Monte Carlo and single checks running on the other cores.
+Before the delay bench, the runs of commits 5d55092 and 42bbd25 took 3240 s
+and 2661 s, both beside another CI run on the same machine. With the delay
+bench the three runs took 34 to 41 minutes. The spread comes from the
+machine's load, so we keep about ten minutes in hand below the 60 minutes.
 
 Against the plan
 ----------------
