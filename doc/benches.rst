@@ -683,8 +683,10 @@ first step does.
 3. A DC sweep of ``in`` on the same macro, with ``vauto`` held at the
    balance, gives INV1's trip point Vm. That deck holds the same devices
    in the same order as the transient decks, so each device draws the same
-   mismatch. We checked this on a sample's header, where two decks with
-   different sources gave the same operating point to seven digits.
+   mismatch. On the header of the third sample of a design-time ``signoff
+   sim ... delay --samples 4`` with the bench of commit 61b2d71, two
+   operating-point decks with different sources gave the same node
+   voltages to seven digits.
 
 The bench prints ``pulse_to_edge_ps``, the mean delay from pulse peak to the
 rising edge of ``out`` less the corner's settled delay, and beside it the raw

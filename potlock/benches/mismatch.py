@@ -4,14 +4,13 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import codes, design, spice
-from . import counters, delay, lock, warm
+from . import counters, delay, lock, settled, warm
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 FOLDER = ROOT / "build" / "mismatch"
@@ -200,18 +199,14 @@ def shifted_header(base, device, parameter, value):
                       f"alter {device.path(parameter)}={value:.9g}", ".endc", ""])
 
 
-def measure(bench, report=lambda line: None):
-    """The sample's delay with what is still to settle added, s, and its trip point."""
-    sample = delay.run(bench, 0.0, report=report)
-    return sample.delay_s + sample.delay_left_s, sample
-
-
 def job(name, header_text, netlist, folder):
+    """One run's delay with what is still to settle added, s, and its sample."""
     folder = Path(folder).resolve() / name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(header_text)
-    return measure(lock.at_corner(CORNER, folder, netlist, header))
+    sample = delay.run(lock.at_corner(CORNER, folder, netlist, header), 0.0, report=lambda line: None)
+    return sample.delay_s + sample.delay_left_s, sample
 
 
 def ranked(rows):
@@ -221,13 +216,6 @@ def ranked(rows):
         raise StudyError("no shift moved the delay, so no share can be given")
     shared = [{**row, "share": round(row["ps_per_sigma"] ** 2 / variance, 5)} for row in rows]
     return sorted(shared, key=lambda row: -row["share"]), variance
-
-
-def revision():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise StudyError("cannot name the commit: git rev-parse failed")
-    return result.stdout.strip()
 
 
 def main(argv=None):
@@ -244,7 +232,7 @@ def main(argv=None):
     try:
         if arguments.shift == 0:
             raise StudyError("a shift of 0 sigmas moves nothing")
-        commit = revision()
+        commit = settled.revision()
         corner = spice.corners()[CORNER]
         base = spice.header(corner) + "\n.option seed=1"
         table = kit_mismatch()
@@ -270,7 +258,8 @@ def main(argv=None):
 
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             results = dict(pool.map(one, work))
-    except (StudyError, lock.BenchError, spice.SpiceError, codes.CodesError, design.DesignError) as error:
+    except (StudyError, settled.SettledError, lock.BenchError, spice.SpiceError, codes.CodesError,
+            design.DesignError) as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
 

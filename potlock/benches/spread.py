@@ -96,9 +96,9 @@ def committed_code(path=codes.CODES):
 
 def code_changes(found, nominal_code, committed):
     """Runs that printed another DAC code than the committed one (design review S1)."""
-    printed = [("the nominal run", nominal_code)]
-    printed += [(f"sample {seed}", entry["dac_code"]) for seed, entry in enumerate(found, 1)]
-    return [f"{run} ran at code {code:g}, not the committed {committed}" for run, code in printed if code != committed]
+    runs = [("the nominal run", nominal_code)]
+    runs += [(f"sample {seed}", entry["dac_code"]) for seed, entry in enumerate(found, 1)]
+    return [f"{run} ran at code {code:g}, not the committed {committed}" for run, code in runs if code != committed]
 
 
 def correlation(first, second):
@@ -117,14 +117,14 @@ def main(argv=None):
     try:
         nominal = printed(Path(arguments.folder) / CORNER / "command.log", [FIGURE, "dac_code"])
         found = samples(arguments.folder, sample_count(), (FIGURE, "dac_code", *BESIDE))
-        result = spread([entry[FIGURE] for entry in found])
+        offsets = [entry[FIGURE] for entry in found]
+        result = spread(offsets)
         changes = code_changes(found, nominal["dac_code"], committed_code())
     except (SpreadError, spice.SpiceError, codes.CodesError) as error:
         print(f"potlock.benches.spread: {error}", file=sys.stderr)
         print("spread: FAIL, not judged")
         return 2
 
-    offsets = [entry[FIGURE] for entry in found]
     print(f"spread: {len(found)} samples at {CORNER}, mean offset {result.mean:+.3f} ps, sigma {result.sigma:.3f} ps, "
           f"3 sigma {3 * result.sigma:.3f} ps")
     print(f"spread: the samples' ends lie at {result.low:+.3f} ps and {result.high:+.3f} ps from the nominal")
