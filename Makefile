@@ -69,7 +69,7 @@ signoff: build
 # two checks at a time, since the jitter hand check and the antenna run keep one core each
 test: build
 	$(PYTHON) -m unittest discover -s tests -t .
-	$(MAKE) -j2 accuracy pump-check guard-ring-check antenna band-check jitter-hand-check
+	$(MAKE) -j2 accuracy pump-check guard-ring-check antenna band-check jitter-hand-check wiring-check
 
 # the equation model against ngspice runs of the schematic
 .PHONY: accuracy
@@ -104,6 +104,11 @@ build/extracted/clock_receiver.spice: $(GDS) $(SPICE)
 band-check: build build/extracted/clock_receiver.spice
 	$(PYTHON) -m potlock.benches.free_running --every-corner --netlist build/extracted/clock_receiver.spice --folder build/band
 	$(PYTHON) -m potlock.benches.held band build/band
+
+# the committed wiring view against a fresh extraction, more than 10 % or 1 fF off on any timing net failing
+.PHONY: wiring-check
+wiring-check: build build/extracted/clock_receiver.spice
+	$(PYTHON) -m potlock.wiring --check
 
 # the jitter bench with one source of known size on in, against v_n over the slope at tt
 .PHONY: jitter-hand-check

@@ -12,14 +12,14 @@ from scipy.optimize import brentq
 from scipy.optimize._zeros import _brentq
 from sympy.core.function import AppliedUndef
 
+from . import wiring as wiring_view
+
 # photodiode and stimulus of the specification
 PHOTODIODE_F = 10e-15
 PERIOD_S = 500e-12
 PULSE_HALF_S = 10e-12
 CHARGE_C = 10e-15
 OUT_LOAD_F = 10e-15
-WIRE_IN_F = 0.5e-15
-WIRE_VAUTO_F = 2e-15
 BOLTZMANN_T = 1.380649e-23 * 300.15
 
 # ramps of `in` for the delay table, V/s
@@ -355,9 +355,17 @@ def trip_point(table, n, p):
 class Receiver:
     """The receiver of one sizing view at one corner."""
 
-    def __init__(self, view, table, corner, cache=None):
-        """One cache serves receivers on one device table, which its keys do not name."""
+    def __init__(self, view, table, corner, cache=None, wiring=None):
+        """One cache serves receivers on one device table, which its keys do not name.
+
+        wiring maps each timing net to its wiring capacitance in F; without it the model takes the
+        estimates that the committed sizing view was sized with.
+        """
         self.view = view
+        self.wiring = dict(wiring_view.ESTIMATE if wiring is None else wiring)
+        missing = [net for net in wiring_view.NETS if net not in self.wiring]
+        if missing:
+            raise ModelError(f"the wiring has no figure for {', '.join(missing)}")
         self.cache = {} if cache is None else cache
         self.devices = Devices(table, corner)
         self.corner = corner
@@ -418,14 +426,17 @@ class Receiver:
         # the output of INV1 swings against its input, so its overlap counts twice
         miller = 2 * (overlap("inverter", "n") + overlap("inverter", "p"))
 
-        self.c_in = (PHOTODIODE_F + WIRE_IN_F + inverter_gate + miller
+        wire = self.wiring
+        self.c_in = (PHOTODIODE_F + wire["in"] + inverter_gate + miller
                      + junction("precharge", "source") + junction("front_end", "reset"))
-        self.c_n1 = inverter_drain + inverter_gate + miller
-        self.c_reset = inverter_drain + inverter_gate + gate("precharge", "switch") + gate("front_end", "reset")
-        self.c_out_b = inverter_drain + inverter_gate + gate("charge_pump", "pswitch") + gate("charge_pump", "nswitch")
+        self.c_n1 = inverter_drain + inverter_gate + miller + wire["n1"]
+        self.c_reset = (inverter_drain + inverter_gate + gate("precharge", "switch") + gate("front_end", "reset")
+                        + wire["reset"])
+        self.c_out_b = (inverter_drain + inverter_gate + gate("charge_pump", "pswitch") + gate("charge_pump", "nswitch")
+                        + wire["out_b"])
         self.c_out = inverter_drain + OUT_LOAD_F
         units = sum(self.weights)
-        self.c_tail = junction("front_end", "reset") + units * junction("dac_unit", "switch") + WIRE_IN_F
+        self.c_tail = junction("front_end", "reset") + units * junction("dac_unit", "switch") + wire["tail"]
         # the reset device's conductance while its gate is still rising, a third of the way above threshold
         reset = self.device("front_end", "reset")
         threshold = float(table.data("n", reset.l)["vth"])
@@ -433,9 +444,9 @@ class Receiver:
         self.g_reset = float(table.current("n", reset.w, reset.l, drive, 0.05)
                              - table.current("n", reset.w, reset.l, drive, 0.0)) / 0.05
         self.c_vauto = (gate("vauto_cap", "cap") + gate("precharge", "source")
-                        + junction("charge_pump", "psource") + junction("charge_pump", "nsource") + WIRE_VAUTO_F)
+                        + junction("charge_pump", "psource") + junction("charge_pump", "nsource") + wire["vauto"])
         self.c_vauto_fixed = (junction("charge_pump", "psource") + junction("charge_pump", "nsource")
-                              + WIRE_VAUTO_F)
+                              + wire["vauto"])
         key = ("delays", self.corner, round(self.c_n1 * 1e21), round(self.c_reset * 1e21), self.vm, self.gm,
                self.geometry(("inverter", "n"), ("inverter", "p"), ("precharge", "switch"), ("front_end", "reset")))
         if key not in self.cache:

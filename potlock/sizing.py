@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import design, devices, model, spice
+from . import design, devices, model, spice, wiring as wiring_view
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "clock_receiver.limits.toml"
@@ -174,12 +174,12 @@ def check_corner(name, code, frequency, margin_in, margin_reset, ramp, peak):
 
 
 def evaluate(arguments):
-    cells, names, table = arguments
+    cells, names, table, wiring = arguments
     view = make_view(cells)
     cache = cache_for(table)
     result = {"cells": cells, "corners": {}, "failures": []}
     for name in names:
-        receiver = model.Receiver(view, table, name, cache)
+        receiver = model.Receiver(view, table, name, cache, wiring)
         units, found = corner_choice(receiver)
         if units is None:
             result["failures"].append(f"{name}: no code locks")
@@ -211,7 +211,7 @@ def score(result):
     return (unlocked, len(result["failures"]), -clearance(result), spread)
 
 
-def capacitor(result, table):
+def capacitor(result, table, wiring):
     """Widest capacitor whose ramp at the slow corner stays within the limit, for the least ripple."""
     chosen = CAPACITOR_WIDTHS[0]
     entry = result["corners"][RAMP_CORNER]
@@ -219,19 +219,19 @@ def capacitor(result, table):
     for width in CAPACITOR_WIDTHS:
         cells = copy.deepcopy(result["cells"])
         cells["vauto_cap"]["cap"] = device("sg13_lv_nmos", width, CAPACITOR_LENGTH)
-        receiver = model.Receiver(make_view(cells), table, RAMP_CORNER, cache)
+        receiver = model.Receiver(make_view(cells), table, RAMP_CORNER, cache, wiring)
         if receiver.ramp_time(entry["vauto"]) <= RAMP_LIMIT_S:
             chosen = width
     return chosen
 
 
-def predictions(result, table):
+def predictions(result, table, wiring):
     """Figures of the chosen sizing at every corner, as the view records them."""
     view = make_view(result["cells"])
     cache = cache_for(table)
     figures = {}
     for name, entry in result["corners"].items():
-        receiver = model.Receiver(view, table, name, cache)
+        receiver = model.Receiver(view, table, name, cache, wiring)
         code = entry["code"]
         state = receiver.lock(code)
         least = receiver.least_charge(code)
@@ -267,10 +267,10 @@ def rising_slope(receiver, state, lit):
     return float(model.FUNCTIONS["slope_rise"](state["i_pre"], photo, receiver.c_in))
 
 
-def frequency_step(result, table, corner=MARGIN_IN_CORNER):
+def frequency_step(result, table, wiring, corner=MARGIN_IN_CORNER):
     """Change of the locked dark frequency for one more unit at the fast corner, GHz."""
     entry = result["corners"][corner]
-    receiver = model.Receiver(make_view(result["cells"]), table, corner, cache_for(table))
+    receiver = model.Receiver(make_view(result["cells"]), table, corner, cache_for(table), wiring)
     step = {}
     for units in (entry["units"], entry["units"] + 1):
         state = receiver.lock(units_code(units))
@@ -280,7 +280,7 @@ def frequency_step(result, table, corner=MARGIN_IN_CORNER):
     return round(step[entry["units"] + 1] - step[entry["units"]], 3)
 
 
-def search(table, names, workers=None):
+def search(table, names, wiring, workers=None):
     inverter_p = inverter_ratio(table)
     choices = [view_data(precharge, reference, inverter_p, CAPACITOR_WIDTHS[0])
                for precharge in PRECHARGE_WIDTHS for reference in REFERENCE_WIDTHS]
@@ -289,9 +289,9 @@ def search(table, names, workers=None):
     # A pool gets the table once per process, and each process takes the choices of one precharge width
     # together, since they share its delay tables and rises.
     if workers == 1:
-        results = [evaluate((cells, names, table)) for cells in choices]
+        results = [evaluate((cells, names, table, wiring)) for cells in choices]
     else:
-        with ProcessPoolExecutor(workers, initializer=start_worker, initargs=(table, names)) as pool:
+        with ProcessPoolExecutor(workers, initializer=start_worker, initargs=(table, names, wiring)) as pool:
             results = list(pool.map(evaluate_in_worker, choices, chunksize=len(REFERENCE_WIDTHS)))
     return sorted(results, key=score)
 
@@ -299,37 +299,70 @@ def search(table, names, workers=None):
 WORKER = {}
 
 
-def start_worker(table, names):
-    WORKER["table"], WORKER["names"] = table, names
+def start_worker(table, names, wiring):
+    WORKER["table"], WORKER["names"], WORKER["wiring"] = table, names, wiring
 
 
 def evaluate_in_worker(cells):
-    return evaluate((cells, WORKER["names"], WORKER["table"]))
+    return evaluate((cells, WORKER["names"], WORKER["table"], WORKER["wiring"]))
 
 
-def size(table, names, workers=None):
-    results = search(table, names, workers)
+def size(table, names, wiring, workers=None):
+    results = search(table, names, wiring, workers)
     best = results[0]
-    width = capacitor(best, table)
+    width = capacitor(best, table, wiring)
     best["cells"]["vauto_cap"]["cap"] = device("sg13_lv_nmos", width, CAPACITOR_LENGTH)
-    best = evaluate((best["cells"], names, table))
+    best = evaluate((best["cells"], names, table, wiring))
     return best, results
 
 
-def write_view(best, table, names, path):
-    figures = predictions(best, table)
+ESTIMATE = "estimate"
+
+
+def read_wiring(source):
+    """The wiring a sizing reads: a wiring view's path, or the model's estimates."""
+    if source == ESTIMATE:
+        return dict(wiring_view.ESTIMATE)
+    try:
+        return wiring_view.load(source)
+    except wiring_view.WiringError as error:
+        raise SizingError(str(error)) from None
+
+
+def recorded_wiring(view_data):
+    """The wiring that a committed view was sized with, in F."""
+    entry = view_data.get("wiring")
+    nets = entry.get("nets_ff") if isinstance(entry, dict) else None
+    if not isinstance(nets, dict) or sorted(nets) != sorted(wiring_view.NETS):
+        raise SizingError("the sizing view does not record the wiring it was sized with")
+    return {net: value * 1e-15 for net, value in nets.items()}
+
+
+def write_view(best, table, names, path, wiring, source):
+    figures = predictions(best, table, wiring)
     view = {
         "about": ("Sizing view of the clock receiver, written by python -m potlock size from the equation model "
                   "and the device table. Do not edit it; run the sizing again."),
         "kit": "ihp-sg13g2",
         "vdd": 1.2,
         "cells": best["cells"],
+        "wiring": {"source": str(source), "nets_ff": {net: round(wiring[net] * 1e15, 3) for net in wiring_view.NETS}},
         "unmet": best["failures"],
-        "frequency_step_ghz_at_ff": frequency_step(best, table),
+        "frequency_step_ghz_at_ff": frequency_step(best, table, wiring),
         "predicted": figures,
     }
     Path(path).write_text(json.dumps(view, indent=2) + "\n")
     return view
+
+
+def shown(source):
+    """A wiring source as the view names it, relative to the project where it lies inside."""
+    if source == ESTIMATE:
+        return ESTIMATE
+    try:
+        return str(Path(source).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(source)
 
 
 def main(argv=None):
@@ -338,12 +371,15 @@ def main(argv=None):
     parser.add_argument("--devices", default=None, help="device table (default: the committed one)")
     parser.add_argument("--limits", default=str(LIMITS), help="specification with the corners")
     parser.add_argument("--workers", type=int, default=None, help="processes for the search")
+    parser.add_argument("--wiring", default=str(wiring_view.VIEW),
+                        help=f"wiring view of the extracted macro, or '{ESTIMATE}' for the model's own estimates")
     arguments = parser.parse_args(argv)
     try:
         table = devices.load(arguments.devices)
         names = corners(arguments.limits)
-        best, results = size(table, names, arguments.workers)
-        view = write_view(best, table, names, arguments.view)
+        wiring = read_wiring(arguments.wiring)
+        best, results = size(table, names, wiring, arguments.workers)
+        view = write_view(best, table, names, arguments.view, wiring, shown(arguments.wiring))
     except (SizingError, devices.DeviceTableError, model.ModelError) as error:
         print(f"potlock size: {error}", file=sys.stderr)
         return 1

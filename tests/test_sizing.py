@@ -128,6 +128,18 @@ class BadInputs(unittest.TestCase):
                 sizing.corners(path)
         self.assertIn("no corner ff_1v26", str(caught.exception))
 
+    def test_missing_wiring_view(self):
+        outcome = self.run_size("--wiring", "no/such/wiring.json")
+        self.assertEqual(outcome.returncode, 1)
+        self.assertIn("cannot read the wiring view", outcome.stderr)
+
+    def test_view_without_its_wiring(self):
+        data = design.read()
+        del data["wiring"]
+        with self.assertRaises(sizing.SizingError) as caught:
+            sizing.recorded_wiring(data)
+        self.assertIn("does not record the wiring", str(caught.exception))
+
     def test_garbled_prediction_in_the_view(self):
         data = design.read()
         data["predicted"]["tt"]["code"] = 64
@@ -146,8 +158,10 @@ class CommittedView(unittest.TestCase):
             path = Path(folder) / "view.json"
             table = devices.load()
             names = sizing.corners()
-            best, _ = sizing.size(table, names)
-            sizing.write_view(best, table, names, path)
+            data = design.read()
+            wiring = sizing.recorded_wiring(data)
+            best, _ = sizing.size(table, names, wiring)
+            sizing.write_view(best, table, names, path, wiring, data["wiring"]["source"])
             self.assertEqual(json.loads(path.read_text()), design.read())
 
 
