@@ -383,15 +383,16 @@ miss in ``design/accepted_misses.toml``.
 Lock search
 -----------
 
-``python -m potlock codes --search`` chooses each corner's code at design
-time. It runs the lock bench and then the free-running bench, at the
-``vauto`` that the lock run settled to, on the extracted netlist. The first
-round takes the previous code scaled by 0.5 to 2, two more rounds close in on
-the band's middle, and a bisection finds the ends of the locking range,
-assuming the range has no hole. The locking code whose dark ring lies nearest
-1.8 GHz is committed. The run on the design of commit 15a963f took 20
-minutes with six runs at a time, and every run is in
-``design/code_search.json``.
+``python -m potlock search`` chooses each corner's code at design time. It
+runs the lock bench and then the free-running bench, at the ``vauto`` that the
+lock run settled to, on the extracted netlist. The first round takes the
+previous code scaled by 0.5 to 2, two more rounds close in on the band's
+middle, and a bisection finds the ends of the locking range, assuming the
+range has no hole. The locking code whose dark ring lies nearest 1.8 GHz is
+committed. The run on the design of commit 15a963f took 20 minutes with six
+runs at a time, and every run is in ``design/code_search.json``. Those records
+were written before the search had a command of its own, so they name it
+``python -m potlock codes --search``.
 
 .. list-table::
    :header-rows: 1

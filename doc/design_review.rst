@@ -338,7 +338,7 @@ cannot be held at the charge bench's lowest steps (S3).
      - A free-running bench on the extracted netlist at the committed code,
        and a search that picks the locking code nearest the band's middle.
      - Done. The free-running bench runs on the extracted netlist at every
-       corner, and ``python -m potlock codes --search`` commits the locking
+       corner, and ``python -m potlock search`` commits the locking
        code nearest the band's middle. Our band check fails CI on a corner
        outside the band unless it is a listed miss.
    * - S11. One loop delay per corner cannot decide whether the band fits.

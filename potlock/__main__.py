@@ -2,9 +2,9 @@
 
 import sys
 
-from . import codes, optical, sizing
+from . import codes, optical, search, sizing
 
-COMMANDS = {"size": sizing.main, "codes": codes.main, "optical": optical.main}
+COMMANDS = {"size": sizing.main, "codes": codes.main, "search": search.main, "optical": optical.main}
 
 
 def main(argv=None):

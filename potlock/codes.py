@@ -78,23 +78,11 @@ def settled(path=CODES):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m potlock codes",
-                                     description="Write the committed codes from the sizing view's prediction, "
-                                                 "or from a lock search on the extracted netlist.")
+                                     description="Write the committed codes from the sizing view's prediction. "
+                                                 "The lock search is python -m potlock search.")
     parser.add_argument("--view", default=str(design.VIEW))
     parser.add_argument("--output", default=str(CODES))
-    parser.add_argument("--search", action="store_true", help="run the lock search (design time; many minutes)")
-    parser.add_argument("--netlist", default="build/extracted/clock_receiver.spice",
-                        help="extracted netlist for the search (signoff extract makes it)")
-    parser.add_argument("--corners", nargs="+", help="corners to search (default: all)")
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
     arguments = parser.parse_args(argv)
-    if arguments.search:
-        from . import search, spice
-        try:
-            return search.main(arguments.netlist, arguments.corners or list(spice.corners()), arguments.jobs)
-        except (search.SearchError, CodesError, spice.SpiceError) as error:
-            print(f"potlock codes: {error}", file=sys.stderr)
-            return 1
     try:
         data = from_prediction(design.read(arguments.view))
     except (design.DesignError, CodesError) as error:

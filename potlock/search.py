@@ -1,5 +1,6 @@
 """The lock search over DAC codes on the extracted netlist, at design time only."""
 
+import argparse
 import json
 import math
 import re
@@ -172,7 +173,7 @@ def run(netlist, corners, jobs, commit):
         entries[corner] = {
             "code": best["code"], "vauto": round(best["vauto_v"], 4), "locking_codes": locking_range(runs, best),
             "frequency_ghz": round(best["frequency_ghz"], 3),
-            "run": (f"lock search (python -m potlock codes --search) at commit {commit} on the extracted netlist, "
+            "run": (f"lock search (python -m potlock search) at commit {commit} on the extracted netlist, "
                     f"{len(runs)} codes run")}
     return entries, {corner: search.of(corner) for corner in corners}
 
@@ -182,17 +183,45 @@ def commit_name():
     return result.stdout.strip() or "unknown"
 
 
-def main(netlist, corners, jobs):
-    entries, runs = run(netlist, corners, jobs, commit_name())
+def write(entries, runs):
     data = json.loads(codes.CODES.read_text())
     data["about"] = ("Committed DAC code and vauto preset of each corner, which every bench uses. Written by "
-                     "python -m potlock codes --search from lock and free-running runs on the extracted netlist; "
+                     "python -m potlock search from lock and free-running runs on the extracted netlist; "
                      "the runs are in design/code_search.json.")
     data["corners"].update(entries)
     codes.CODES.write_text(json.dumps(data, indent=2) + "\n")
-    LOG.write_text(json.dumps({"about": "Runs of the lock search, written by python -m potlock codes --search.",
+    LOG.write_text(json.dumps({"about": "Runs of the lock search, written by python -m potlock search.",
                                "runs": runs}, indent=1) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m potlock search",
+                                     description="Choose each corner's code by a lock search on the extracted "
+                                                 "netlist and commit it to design/codes.json.")
+    parser.add_argument("--netlist", default="build/extracted/clock_receiver.spice",
+                        help="extracted netlist (signoff extract makes it)")
+    parser.add_argument("--corners", nargs="+", help="corners to search (default: all)")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
+    arguments = parser.parse_args(argv)
+    try:
+        # every bench run would fail on a missing netlist, so stop before the first one
+        if not Path(arguments.netlist).is_file():
+            raise SearchError(f"the extracted netlist {arguments.netlist} is missing; signoff extract writes it")
+        known = spice.corners()
+        corners = arguments.corners or list(known)
+        unknown = [name for name in corners if name not in known]
+        if unknown:
+            raise SearchError(f"the specification has no corner {', '.join(unknown)}")
+        entries, runs = run(arguments.netlist, corners, arguments.jobs, commit_name())
+        write(entries, runs)
+    except (SearchError, codes.CodesError, spice.SpiceError) as error:
+        print(f"potlock search: {error}", file=sys.stderr)
+        return 1
     for corner, entry in entries.items():
         print(f"{corner:9s} code {entry['code']:2d} vauto {entry['vauto']:.3f} V dark {entry['frequency_ghz']:.3f} "
               f"GHz locking codes {entry['locking_codes'][0]} to {entry['locking_codes'][1]}")
     return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

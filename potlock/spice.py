@@ -12,6 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "clock_receiver.limits.toml"
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 
+# our own limits on printed bench figures, which potlock.benches.held judges, as (figure, least, greatest, unit)
+HELD_LIMITS = {
+    "band": ("frequency_ghz", 1.6, 2.0, "GHz"),
+    "in_peak": ("in_peak_v", None, 1.5, "V"),
+    "jitter_floor": ("jitter_floor_ps", None, 0.2, "ps"),
+}
+
 # a guard against a hung run, which then fails; run lengths are set in simulated time
 TIMEOUT_S = 1800
 

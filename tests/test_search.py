@@ -1,6 +1,15 @@
+import contextlib
+import io
+import subprocess
+import sys
 import unittest
+from pathlib import Path
+from unittest import mock
 
+from potlock import __main__ as command
 from potlock import search
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def entry(code, locked=True, frequency=None, vauto=0.5):
@@ -56,6 +65,26 @@ class Figures(unittest.TestCase):
         for broken in ("", "no figures here\n", "count_difference = x\n"):
             with self.assertRaises((search.SearchError, search.spice.SpiceError)):
                 search.figures(broken, "run")
+
+
+class Command(unittest.TestCase):
+    def test_a_missing_netlist_stops_before_any_run(self):
+        error = io.StringIO()
+        with mock.patch.object(search, "run") as run, mock.patch.object(search, "write") as write, \
+                contextlib.redirect_stderr(error):
+            self.assertEqual(command.main(["search", "--netlist", "no/such/folder/receiver.spice"]), 1)
+        run.assert_not_called()
+        write.assert_not_called()
+        self.assertIn("no/such/folder/receiver.spice is missing", error.getvalue())
+
+    def test_the_codes_reader_imports_nothing_above_it(self):
+        # a fresh interpreter, since this one has the search and the benches loaded already
+        script = "import sys, potlock.codes; print(' '.join(sorted(sys.modules)))"
+        result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True)
+        loaded = result.stdout.split()
+        self.assertIn("potlock.codes", loaded)
+        self.assertNotIn("potlock.search", loaded)
+        self.assertFalse([name for name in loaded if name.startswith("potlock.benches")])
 
 
 if __name__ == "__main__":

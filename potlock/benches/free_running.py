@@ -7,9 +7,8 @@ from pathlib import Path
 
 from .. import accuracy, codes, model, spice
 from . import lock
-from .held import LIMITS
 
-BAND_GHZ = LIMITS["band"][1:3]
+BAND_GHZ = spice.HELD_LIMITS["band"][1:3]
 
 # edges counted on reset; the first ones are left out while the ring starts from in = 0 V
 FIRST_EDGE = 5

@@ -5,13 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import codes, misses, spice
-
-# check: (printed figure, least, greatest, unit)
-LIMITS = {
-    "band": ("frequency_ghz", 1.6, 2.0, "GHz"),
-    "in_peak": ("in_peak_v", None, 1.5, "V"),
-    "jitter_floor": ("jitter_floor_ps", None, 0.2, "ps"),
-}
+from ..spice import HELD_LIMITS as LIMITS
 
 
 class HeldError(RuntimeError):

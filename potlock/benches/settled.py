@@ -105,7 +105,7 @@ def revision():
 def write(records, path=codes.CODES):
     data = json.loads(Path(path).read_text())
     data["about"] = ("Committed DAC code of each corner, which every bench uses, with the vauto averaged over the "
-                     "lock window of the lock search that chose it. Written by python -m potlock codes --search from "
+                     "lock window of the lock search that chose it. Written by python -m potlock search from "
                      "lock and free-running runs on the extracted netlist; the runs are in design/code_search.json. "
                      f"The settled operating point of each code is written by {COMMAND} from a long cold start, and "
                      "a new search removes it.")

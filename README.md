@@ -76,7 +76,7 @@ The benches run on the extracted macro at every corner, each at the DAC code tha
 
 The charge, jitter and delay benches start warm. Each finds the duty loop's balance point from short runs with `vauto` held by a source, presets `vauto` there and fails when more than 0.5 ps of delay is still to settle (`potlock/benches/warm.py`).
 
-`python -m potlock codes --search` runs the lock search on the extracted netlist at design time and writes `design/codes.json`. It takes about 20 minutes with six runs at a time and never runs in CI. `python -m potlock.benches.settled` then runs a 900 ns cold start at each corner's committed code and records the settled `vauto` and delay beside the code. The band check and the warm benches start from that `vauto`.
+`python -m potlock search` (the module `potlock.search`) runs the lock search on the extracted netlist at design time and writes `design/codes.json`. It takes about 20 minutes with six runs at a time and never runs in CI. `python -m potlock.benches.settled` then runs a 900 ns cold start at each corner's committed code and records the settled `vauto` and delay beside the code. The band check and the warm benches start from that `vauto`.
 
 After `signoff run`, `python -m potlock.benches.spread` prints the delay samples' mean offset and sigma and holds the run without mismatch within 0.5 ps of the recorded nominal, so that the nominal never goes stale, and every delay run's code to the committed one. `python -m potlock.benches.delay_check` runs the first sample again at a 2 ps step and with every settle four times longer and holds both within 1 ps of its figure. `python -m potlock.benches.mismatch` shifts the threshold and mobility of every device of the extracted macro one at a time at design time and writes each device's share of the delay's variance to `design/mismatch.json`, which "Delay mismatch" (`doc/mismatch.rst`) discusses.
 
