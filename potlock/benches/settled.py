@@ -25,6 +25,13 @@ STOP_S = 900e-9
 WINDOW_PERIODS = 64
 WINDOWS = 3
 
+# the settling bands of design review T3
+SETTLE_BAND_MV = 10
+SETTLE_BAND_PS = 1
+
+VAUTO = "v(xdut.vauto)"
+VECTORS = ("time", "v(shape)", "v(out)", VAUTO)
+
 
 class SettledError(RuntimeError):
     pass
@@ -37,6 +44,14 @@ class Settled:
     vauto_left: float
     delay_left_s: float
     spread_s: float
+
+
+@dataclass(frozen=True)
+class Periods:
+    starts_s: np.ndarray
+    vautos: np.ndarray
+    edge_counts: np.ndarray
+    delays_s: np.ndarray
 
 
 def left(means):
@@ -58,8 +73,16 @@ def left(means):
     return step * ratio / (1 - ratio)
 
 
+def vectors(trace):
+    missing = [name for name in VECTORS if name not in trace]
+    if missing:
+        raise SettledError(f"the trace has no {', '.join(missing)}")
+    return [np.asarray(trace[name], dtype=float) for name in VECTORS]
+
+
 def measure(trace, vdd, stop_s=STOP_S):
     """Means of vauto and of the pulse-to-edge delay over the last windows, and what is still to come."""
+    vectors(trace)
     time = trace["time"]
     peaks = counters.pulse_times(time, trace["v(shape)"])
     edges = counters.rising_edges(time, trace["v(out)"], vdd / 2)
@@ -79,6 +102,60 @@ def measure(trace, vdd, stop_s=STOP_S):
     return Settled(vautos[-1], delays[-1], left(vautos), left(delays), spread)
 
 
+def periods(trace, vdd):
+    """Mean vauto and pulse-to-edge delay of every period from one pulse peak to the next.
+
+    A period without exactly one rising edge of out has no delay (nan).
+    """
+    time, shape, out, vauto = vectors(trace)
+    peaks = counters.pulse_times(time, shape)
+    edges = counters.rising_edges(time, out, vdd / 2)
+    if peaks.size < 2:
+        raise SettledError(f"the trace holds {peaks.size} pulses, so no whole period")
+
+    # mean vauto from the running integral
+    integral = np.concatenate([[0.0], np.cumsum((vauto[:-1] + vauto[1:]) / 2 * np.diff(time))])
+    at_peaks = np.interp(peaks, time, integral)
+    vautos = np.diff(at_peaks) / np.diff(peaks)
+
+    # edges of each period
+    owners = np.searchsorted(peaks, edges, side="left") - 1
+    kept = (owners >= 0) & (owners < peaks.size - 1)
+    owners, paired = owners[kept], edges[kept]
+    edge_counts = np.bincount(owners, minlength=peaks.size - 1)
+    delays = np.full(peaks.size - 1, np.nan)
+    single = edge_counts[owners] == 1
+    delays[owners[single]] = paired[single] - peaks[owners[single]]
+    return Periods(peaks[:-1], vautos, edge_counts, delays)
+
+
+def settle_time(starts, deviations, band, unit, what, reference):
+    """Start of the period from which every deviation lies within the band; nan lies outside."""
+    outside = ~(np.abs(deviations) <= band)
+    if outside.all():
+        raise SettledError(f"the {what} of no period lies within {band} {unit} of the settled {reference}, "
+                           "so it never settles")
+    if np.isnan(deviations[-1]):
+        raise SettledError(f"the last period, from {starts[-1] * 1e9:.2f} ns, does not have exactly one edge, "
+                           f"so its {what} is not settled and the run ends before it settles")
+    if outside[-1]:
+        raise SettledError(f"the {what} of the last period, from {starts[-1] * 1e9:.2f} ns, lies "
+                           f"{deviations[-1]:+.3f} {unit} from the settled {reference}, outside the {band} {unit} "
+                           "band, so the run ends before it settles")
+    late = np.flatnonzero(outside)
+    return float(starts[late[-1] + 1] if late.size else starts[0])
+
+
+def settling(trace, vdd, vauto, delay_s):
+    """Times after which the mean vauto and the delay of every period stay within their bands."""
+    found = periods(trace, vdd)
+    vauto_s = settle_time(found.starts_s, (found.vautos - vauto) * 1e3, SETTLE_BAND_MV, "mV", "mean vauto",
+                          f"{vauto:.4f} V")
+    delay_s = settle_time(found.starts_s, (found.delays_s - delay_s) * 1e12, SETTLE_BAND_PS, "ps",
+                          "pulse-to-edge delay", f"{delay_s * 1e12:.2f} ps")
+    return vauto_s, delay_s
+
+
 def run(corner, netlist, folder, revision):
     try:
         bench = lock.at_corner(corner, folder, netlist)
@@ -86,10 +163,15 @@ def run(corner, netlist, folder, revision):
     except lock.BenchError as error:
         raise SettledError(str(error)) from None
     found = measure(trace, bench.vdd)
+    settle_vauto_s, settle_delay_s = settling(trace, bench.vdd, found.vauto, found.delay_s)
     record = {"vauto": round(found.vauto, 4),
               "delay_ps": round(found.delay_s * 1e12, 2),
               "vauto_left_mv": round(found.vauto_left * 1e3, 3),
               "delay_left_ps": round(found.delay_left_s * 1e12, 3),
+              "settle_vauto_ns": round(settle_vauto_s * 1e9, 1),
+              "settle_delay_ns": round(settle_delay_s * 1e9, 1),
+              "settle_band_mv": SETTLE_BAND_MV,
+              "settle_band_ps": SETTLE_BAND_PS,
               "run": (f"{COMMAND} at commit {revision} on the extracted netlist, cold start at code {bench.code} "
                       f"for {STOP_S * 1e9:g} ns, means over the last {WINDOW_PERIODS} periods")}
     return corner, record
@@ -136,7 +218,9 @@ def main(argv=None):
         return 1
     for corner, record in records.items():
         print(f"{corner:9s} vauto {record['vauto']:.4f} V ({record['vauto_left_mv']:+.3f} mV to come), "
-              f"delay {record['delay_ps']:.2f} ps ({record['delay_left_ps']:+.3f} ps to come)")
+              f"delay {record['delay_ps']:.2f} ps ({record['delay_left_ps']:+.3f} ps to come), "
+              f"settled within {SETTLE_BAND_MV} mV at {record['settle_vauto_ns']:.1f} ns "
+              f"and within {SETTLE_BAND_PS} ps at {record['settle_delay_ns']:.1f} ns")
     return 0
 
 
