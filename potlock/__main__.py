@@ -1,10 +1,11 @@
 """Command line of the sizing tool."""
 
+import importlib
 import sys
 
-from . import codes, optical, search, sizing
-
-COMMANDS = {"size": sizing.main, "codes": codes.main, "search": search.main, "optical": optical.main}
+# each command's module is imported only when it runs, since the search pulls in every bench
+COMMANDS = {"size": "sizing", "codes": "codes", "search": "search", "wiring": "wiring", "optical": "optical",
+            "spread": "sensitivity"}
 
 
 def main(argv=None):
@@ -12,7 +13,8 @@ def main(argv=None):
     if not argv or argv[0] not in COMMANDS:
         print(f"usage: python -m potlock {{{','.join(COMMANDS)}}} ...", file=sys.stderr)
         return 2
-    return COMMANDS[argv[0]](argv[1:])
+    module = importlib.import_module(f".{COMMANDS[argv[0]]}", __package__)
+    return module.main(argv[1:])
 
 
 if __name__ == "__main__":

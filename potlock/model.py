@@ -142,6 +142,10 @@ def split_over(function, free):
 FALL_LEVEL_OVER_TIME = split_over(SCALAR["fall_level"], elapsed.name)
 
 TAIL_ROUNDS = 4
+
+# start-up: vauto within this band of its lock counts as settled, stepped this finely from 0 V
+SETTLE_BAND_V = 0.010
+SETTLE_STEP_V = 0.002
 INVERSION_SPAN_V = 0.15
 FLOOR_V = 0.02
 
@@ -157,6 +161,10 @@ NODE_FUNCTIONS = [sp.lambdify((*NODE_CURRENTS, c1, c2), EQUATIONS[name].subs(dic
 NODE_ARGUMENTS = [(call.func.__name__, sp.lambdify((v_in, v_n1, v_reset, vdd), call.args, "numpy"))
                   for call in NODE_CALLS]
 RESET_CALLS = [index for index, call in enumerate(NODE_CALLS) if EQUATIONS["node_reset"].has(call)]
+
+# the inverter each current of the node equations belongs to: INV1 drives n1 from `in`
+STAGES = ("inv1", "inv2")
+CALL_STAGES = ["inv1" if call.has(v_in) else "inv2" for call in NODE_CALLS]
 
 # where INV1's node does not see INV2 or its load, receivers that differ only there share INV1's path
 INV1_ALONE = not EQUATIONS["node_n1"].has(v_reset, c2)
@@ -352,15 +360,31 @@ def trip_point(table, n, p):
                         - table.current("p", p.w, p.l, vdd - v, vdd - v), 0.0, vdd))
 
 
+def mismatch_roles(view):
+    """Every role that a mismatch may name: the view's devices, and INV1 and INV2 apart."""
+    roles = set(view.devices) if hasattr(view, "devices") else set()
+    return roles | {(stage, kind) for stage in STAGES for kind in ("n", "p")}
+
+
 class Receiver:
     """The receiver of one sizing view at one corner."""
 
-    def __init__(self, view, table, corner, cache=None, wiring=None):
+    def __init__(self, view, table, corner, cache=None, wiring=None, mismatch=None):
         """One cache serves receivers on one device table, which its keys do not name.
 
         wiring maps each timing net to its wiring capacitance in F; without it the model takes the
-        estimates that the committed sizing view was sized with.
+        estimates that the committed sizing view was sized with. mismatch maps a device's role to its
+        threshold shift in V (positive raises the threshold's magnitude) and its current factor; the roles
+        are the view's (cell, name) pairs, with ("inv1", kind) and ("inv2", kind) for the first two
+        inverters and the DAC unit's roles shifting every unit together. A receiver with mismatch keeps a
+        cache of its own, since the cache's keys do not name it.
         """
+        self.mismatch = dict(mismatch or {})
+        unknown = [role for role in self.mismatch if role not in mismatch_roles(view)]
+        if unknown:
+            raise ModelError(f"no device has the role {unknown[0]!r}")
+        if self.mismatch:
+            cache = None
         self.view = view
         self.wiring = dict(wiring_view.ESTIMATE if wiring is None else wiring)
         missing = [net for net in wiring_view.NETS if net not in self.wiring]
@@ -395,14 +419,32 @@ class Receiver:
 
     def current(self, cell, name, vgs, vds):
         device = self.device(cell, name)
+        if (cell, name) in self.mismatch:
+            shift, factor = self.mismatch[cell, name]
+            return factor * self.devices.current(device.kind, device.w, device.l, np.asarray(vgs) - shift, vds)
         return self.devices.current(device.kind, device.w, device.l, vgs, vds)
+
+    def stage_current(self, stage, kind, vgs, vds):
+        """Current of INV1's or INV2's device of this kind, with its own mismatch."""
+        if (stage, kind) in self.mismatch:
+            shift, factor = self.mismatch[stage, kind]
+            return factor * self.current("inverter", kind, np.asarray(vgs) - shift, vds)
+        return self.current("inverter", kind, vgs, vds)
+
+    def stage_functions(self, stage):
+        return (lambda vgs, vds: self.stage_current(stage, "n", vgs, vds),
+                lambda vsg, vsd: self.stage_current(stage, "p", vsg, vsd))
 
     # trip point and gain of the inverter
 
     def _inverter(self):
         vdd = self.vdd
         n, p = self.device("inverter", "n"), self.device("inverter", "p")
-        self.vm = trip_point(self.devices, n, p)
+        if ("inv1", "n") in self.mismatch or ("inv1", "p") in self.mismatch:
+            self.vm = float(bisect(lambda v: self.stage_current("inv1", "n", v, v)
+                                   - self.stage_current("inv1", "p", vdd - v, vdd - v), 0.0, vdd))
+        else:
+            self.vm = trip_point(self.devices, n, p)
         self.gm = float(self.devices.transconductance("n", n.w, n.l, self.vm, self.vm)
                         + self.devices.transconductance("p", p.w, p.l, vdd - self.vm, vdd - self.vm))
 
@@ -441,8 +483,8 @@ class Receiver:
         reset = self.device("front_end", "reset")
         threshold = float(table.data("n", reset.l)["vth"])
         drive = threshold + (self.vdd - threshold) / 3
-        self.g_reset = float(table.current("n", reset.w, reset.l, drive, 0.05)
-                             - table.current("n", reset.w, reset.l, drive, 0.0)) / 0.05
+        self.g_reset = float(self.current("front_end", "reset", drive, 0.05)
+                             - self.current("front_end", "reset", drive, 0.0)) / 0.05
         self.c_vauto = (gate("vauto_cap", "cap") + gate("precharge", "source")
                         + junction("charge_pump", "psource") + junction("charge_pump", "nsource") + wire["vauto"])
         self.c_vauto_fixed = (junction("charge_pump", "psource") + junction("charge_pump", "nsource")
@@ -473,6 +515,10 @@ class Receiver:
             return table.current("p", p.w, p.l, vsg, vsd)
 
         node_n1, node_reset = inverter_nodes(n_function, p_function)
+        staged = any(role[0] in STAGES for role in self.mismatch)
+        if staged:
+            node_n1 = inverter_nodes(*self.stage_functions("inv1"))[0]
+            node_reset = inverter_nodes(*self.stage_functions("inv2"))[1]
 
         # ramps both ways, then pulses that lift `in` from below Vm to a level above it and leave it there
         count, steps = len(DELAY_SLOPES), len(STEP_LEVELS)
@@ -511,13 +557,22 @@ class Receiver:
         stacked = table.stack([devices[name] for name, _ in NODE_ARGUMENTS], lanes)
         reset_stacked = table.stack([devices[NODE_ARGUMENTS[index][0]] for index in RESET_CALLS], lanes)
 
+        # each call's threshold shift and current factor, by the stage it belongs to
+        shifts = [self.mismatch.get((CALL_STAGES[index], NODE_ARGUMENTS[index][0][-1].lower()), (0.0, 1.0))
+                  for index in range(len(NODE_CALLS))]
+
         def currents(v, n1_now, reset_now, calls, stacked):
             inputs = [NODE_ARGUMENTS[index][1](v, n1_now, reset_now, vdd) for index in calls]
-            found = table.lookup(stacked[0], stacked[1], np.concatenate([gate for gate, _ in inputs]),
+            gates = [gate for gate, _ in inputs]
+            if staged:
+                gates = [gate - shifts[index][0] for gate, index in zip(gates, calls)]
+            found = table.lookup(stacked[0], stacked[1], np.concatenate(gates),
                                  np.concatenate([drain for _, drain in inputs]), stacked[2])
             values = [None] * len(NODE_CALLS)
             for part, index in enumerate(calls):
                 values[index] = found[part * lanes:(part + 1) * lanes]
+                if staged:
+                    values[index] = values[index] * shifts[index][1]
             return values
 
         def derivative(v, n1_now, reset_now):
@@ -641,7 +696,16 @@ class Receiver:
                                                       lanes)
         gates = np.full(lanes, float(gate))
 
+        source_shift, source_factor = self.mismatch.get(("dac_unit", "source"), (0.0, 1.0))
+        switch_shift, switch_factor = self.mismatch.get(("dac_unit", "switch"), (0.0, 1.0))
+        shifted = ("dac_unit", "source") in self.mismatch or ("dac_unit", "switch") in self.mismatch
+
         def difference(v):
+            if shifted:
+                found = self.devices.lookup(corners, widths, np.concatenate([gates - source_shift,
+                                                                             (vdd - v).ravel() - switch_shift]),
+                                            np.concatenate([v.ravel(), (v_tail - v).ravel()]), offsets)
+                return (source_factor * found[:lanes] - switch_factor * found[lanes:]).reshape(v_tail.shape)
             found = self.devices.lookup(corners, widths, np.concatenate([gates, (vdd - v).ravel()]),
                                         np.concatenate([v.ravel(), (v_tail - v).ravel()]), offsets)
             return (found[:lanes] - found[lanes:]).reshape(v_tail.shape)
@@ -735,18 +799,21 @@ class Receiver:
         cross = root(above_vm, 0.0, latest, 1e-16)
         return cross, fall_slope(top, tail, cross, i_dac, g_reset, c, c_tail), level, tail_level
 
-    def dark_period(self, vauto, code):
+    def dark_cycle(self, vauto, code):
+        """Period of the dark ring and the time `reset` stays high in it."""
         i_pre, i_dac = self.i_pre(vauto), self.i_dac(vauto, code)
         if i_pre <= 0 or i_dac <= 0:
-            return math.inf
+            return math.inf, 0.0
         c, vdd, vm = self.c_in, self.vdd, self.vm
         slope = FUNCTIONS["slope_rise"](i_pre, 0.0, c)
-        rise = self.delay(slope) + self.lag(slope)
+        rise_delay, rise_lag = self.delay(slope), self.lag(slope)
+        rise = rise_delay + rise_lag
         top = vm + float(FUNCTIONS["overshoot"](i_pre, rise, c, vdd, vm))
         tail = FLOOR_V
         for _ in range(TAIL_ROUNDS):
             cross, slope, level, tail_level = self.falling(top, tail, i_dac)
-            fall = self.delay(slope) + self.lag(slope)
+            fall_delay = self.delay(slope)
+            fall = fall_delay + self.lag(slope)
             low = level(cross + fall)
             recharge = c * (vm - low) / self.i_recharge(vauto, low)
             settled = max(float(FUNCTIONS["tail_sink"](tail_level(cross + fall), i_dac, recharge + rise, self.c_tail)),
@@ -754,7 +821,11 @@ class Receiver:
             if settled == tail:
                 break
             tail = settled
-        return float(FUNCTIONS["dark_period"](rise, cross, fall, low, self.i_recharge(vauto, low), c, vm))
+        period = float(FUNCTIONS["dark_period"](rise, cross, fall, low, self.i_recharge(vauto, low), c, vm))
+        return period, rise_lag + cross + fall_delay
+
+    def dark_period(self, vauto, code):
+        return self.dark_cycle(vauto, code)[0]
 
     def dark_frequency(self, vauto, code):
         return 1 / self.dark_period(vauto, code)
@@ -970,6 +1041,36 @@ class Receiver:
     def ripple(self, state):
         charging = float(np.interp(state["vauto"], self.vauto_grid, self.charging_grid))
         return float(FUNCTIONS["ripple"](charging, state["reset_fall"] - state["reset_rise"], self.c_vauto))
+
+    def pump_net(self, vauto, code):
+        """The pump's mean current into `vauto` at this `vauto`, with the locked cycle's duty where the model
+        finds one and the dark ring's elsewhere."""
+        state = self.cycle(vauto, code)
+        if state is None:
+            period, high = self.dark_cycle(vauto, code)
+            duty = high / period if math.isfinite(period) else 0.0
+        else:
+            duty = state["duty"]
+        charging = float(np.interp(vauto, self.vauto_grid, self.charging_grid))
+        discharging = float(np.interp(vauto, self.vauto_grid, self.discharging_grid))
+        return duty * charging - (1 - duty) * discharging
+
+    def settling(self, code, band=SETTLE_BAND_V, step=SETTLE_STEP_V):
+        """Time for the duty loop to carry `vauto` from 0 V to within band of its lock, or None without lock."""
+        state = self.lock(code)
+        if state is None:
+            return None
+        target = state["vauto"] - band
+        elapsed, vauto = 0.0, 0.0
+        while vauto < target:
+            upper = min(vauto + step, target)
+            current = self.pump_net((vauto + upper) / 2, code)
+            if current <= 0:
+                raise ModelError(f"{self.corner}: the pump's net current stalls at vauto {vauto:.3f} V, below the "
+                                 f"lock at {state['vauto']:.3f} V")
+            elapsed += (self.charge_vauto(upper) - self.charge_vauto(vauto)) / current
+            vauto = upper
+        return elapsed
 
     def startup_peak(self, charge=CHARGE_C):
         """Peak of `in` at cold start: a pulse landing on the top of the dark swing with `vauto` at 0 V."""
