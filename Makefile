@@ -52,8 +52,9 @@ SPEC := build/signoff/clock_receiver/spec
 # the lock bench's peak of in, which signoff records only as printed, held to 1.5 V by our own check,
 # the code that each corner's bench printed held to the committed one, the quiet twin's own jitter held
 # to 0.2 ps (design review R4), the delay samples' offset and sigma with the nominal held to its record
-# (design review U2), the first delay sample against a 2 ps step and a longer settle, the model against
-# the charge and jitter benches, and the least charge as optical power
+# (design review U2), the first delay sample against a 2 ps step and a longer settle, the model's delay
+# sigma against the samples and the mismatch study, the model against the charge and jitter benches, and
+# the least charge as optical power
 signoff: build
 	signoff run signoff/clock_receiver.toml
 	$(PYTHON) -m potlock.benches.held in_peak $(SPEC)/lock
@@ -63,13 +64,14 @@ signoff: build
 	$(PYTHON) -m potlock.benches.held jitter_floor $(SPEC)/jitter
 	$(PYTHON) -m potlock.benches.spread $(SPEC)/delay
 	$(PYTHON) -m potlock.benches.delay_check $(SPEC)/delay/tt_sample_1
+	$(PYTHON) -m potlock spread --results $(SPEC)/delay
 	$(PYTHON) -m potlock.accuracy --part benches --results $(SPEC) --folder build/accuracy_benches
 	$(PYTHON) -m potlock optical --responsivity $(RESPONSIVITY) --folder $(SPEC)/charge
 
 # two checks at a time, since the jitter hand check and the antenna run keep one core each
 test: build
 	$(PYTHON) -m unittest discover -s tests -t .
-	$(MAKE) -j2 accuracy pump-check guard-ring-check antenna band-check jitter-hand-check wiring-check
+	$(MAKE) -j2 accuracy pump-check guard-ring-check antenna band-check jitter-hand-check wiring-check settling-check
 
 # the equation model against ngspice runs of the schematic
 .PHONY: accuracy
@@ -109,6 +111,11 @@ band-check: build build/extracted/clock_receiver.spice
 .PHONY: wiring-check
 wiring-check: build build/extracted/clock_receiver.spice
 	$(PYTHON) -m potlock.wiring --check
+
+# the model's settling from a cold start against the long cold-start runs at tt and ss 1.14 V
+.PHONY: settling-check
+settling-check: setup
+	$(PYTHON) -m potlock.startup
 
 # the jitter bench with one source of known size on in, against v_n over the slope at tt
 .PHONY: jitter-hand-check

@@ -156,7 +156,8 @@ def judge(rows, accepted, limit=LIMIT):
     """Rows are (check, corner, item, model, measured); the misses past the limit, unlisted and stale."""
     found = {(check, corner, item) for check, corner, item, predicted, measured in rows
              if abs(predicted / measured - 1) > limit}
-    return (found, *misses.judge(found, {entry for entry in accepted if entry[0] in {row[0] for row in rows}}))
+    compared = {(check, corner, item) for check, corner, item, _, _ in rows}
+    return (found, *misses.judge(found, accepted & compared))
 
 
 def report(prediction, committed):

@@ -55,6 +55,11 @@ class Judge(unittest.TestCase):
             found, unlisted, stale = sensitivity.judge([("spread", "tt", "sigma_study", value, 1.0)], set())
             self.assertEqual(found, set(), value)
 
+    def test_listed_miss_of_a_figure_not_compared_is_left_alone(self):
+        found, unlisted, stale = sensitivity.judge([("spread", "tt", "sigma_study", 1.0, 1.0)],
+                                                   {("spread", "tt", "sigma_monte_carlo")})
+        self.assertEqual((unlisted, stale), ([], []))
+
     def test_listed_miss_that_did_not_happen(self):
         found, unlisted, stale = sensitivity.judge([("spread", "tt", "sigma_study", 1.0, 1.0)],
                                                    {("spread", "tt", "sigma_study"), ("accuracy", "tt", "x")})
