@@ -177,6 +177,51 @@ Run on the extracted netlist of commit 74e5e81 at the committed codes:
      - 167.60
      - 0.000
 
+The same run also gives the settling time, for comparison with the equation
+model's prediction (design review T3). For each period from one pulse peak to
+the next, we take the mean ``vauto`` and the pulse-to-edge delay. The settling
+time is the start of the first period after which every period stays within
+10 mV of the settled ``vauto``, or within 1 ps of the settled delay. A period
+that does not have exactly one edge counts as not settled. The bench fails if
+the last period lies outside the band. ``python -m potlock.benches.settled
+--jobs 4`` at commit 177df7c on ``build/extracted/clock_receiver.spice`` gave
+the settled values above again, digit for digit, and these settling times from
+the cold start at 0 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled vauto (V)
+     - vauto within 10 mV (ns)
+     - Delay within 1 ps (ns)
+   * - tt
+     - 0.5639
+     - 385.0
+     - 403.0
+   * - ss_1v14
+     - 0.3434
+     - 380.5
+     - 515.0
+   * - ss_1v26
+     - 0.5274
+     - 339.0
+     - 366.0
+   * - ff_1v14
+     - 0.6101
+     - 393.0
+     - 413.0
+   * - ff_1v26
+     - 0.7905
+     - 193.5
+     - 194.0
+
+At ss and 1.14 V the extracted macro takes 380 ns to bring ``vauto`` within
+10 mV, against the 156 ns of the earlier stand-in in T3. The delay settles
+last there. In the same run's traces between 300 ns and 500 ns it moves by
+0.23 ps for each millivolt of ``vauto``, about twice as much as at the other
+corners, so its 1 ps band is only about 4 mV of ``vauto`` wide.
+
 A new lock search removes these entries, and the warm benches fail until the
 long run has been repeated at the new codes.
 
