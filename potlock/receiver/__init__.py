@@ -1,0 +1,1 @@
+"""The receiver's parts, which potlock.model puts together."""
