@@ -71,12 +71,20 @@ signoff: build
 # two checks at a time, since the jitter hand check and the antenna run keep one core each
 test: build
 	$(PYTHON) -m unittest discover -s tests -t .
-	$(MAKE) -j2 accuracy pump-check guard-ring-check antenna band-check jitter-hand-check wiring-check settling-check
+	$(MAKE) -j2 accuracy accuracy-extracted pump-check guard-ring-check antenna band-check jitter-hand-check \
+		wiring-check settling-check
 
 # the equation model against ngspice runs of the schematic
 .PHONY: accuracy
 accuracy: setup
 	$(PYTHON) -m potlock.accuracy --view $(VIEW) --folder build/accuracy
+
+# the model on the extracted wiring against ngspice runs of the extracted macro, at the committed codes
+# and the settled vauto
+.PHONY: accuracy-extracted
+accuracy-extracted: build build/extracted/clock_receiver.spice
+	$(PYTHON) -m potlock.accuracy --part extracted --view $(VIEW) --netlist build/extracted/clock_receiver.spice \
+		--folder build/accuracy_extracted
 
 # the charge pump's ratio, ramp and duty against ngspice at every corner
 .PHONY: pump-check

@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import codes, design, devices, misses, model, netlist, spice
+from . import wiring as wiring_view
 from .benches import pulses
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,6 +41,24 @@ SWEEP_STEP_PS = 10
 # period-model sweep around each corner's prediction
 SWEEP_VAUTO_V = 0.05
 SWEEP_UNITS = 2
+
+# the extracted macro, which signoff extract writes
+EXTRACTED_TARGET = "build/extracted/clock_receiver.spice"
+EXTRACTED = ROOT / EXTRACTED_TARGET
+EXTRACTED_FOLDER = ROOT / "build" / "accuracy_extracted"
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+clock_receiver\s", re.IGNORECASE | re.MULTILINE)
+INVERTER = re.compile(r"^\s*\.subckt\s+inverter\s", re.IGNORECASE | re.MULTILINE)
+
+# The extracted part's dark runs take the sweep's 10 ps step, so that the sweep's middle point is the
+# same run. At tt on the extracted netlist of commit 9c663c6 the 10 ps step gave the frequency and the
+# dark slope of a 2 ps run within 0.15 %.
+EXTRACTED_DARK_STEP_PS = SWEEP_STEP_PS
+
+# The extracted part's lit runs start from the settled vauto, so they count 32 periods from 20 ns of a
+# 40 ns run. At tt this gave the 60 ns run's margins, lit slope and supply current within 2 %.
+EXTRACTED_LIT_STOP_NS = 40
+EXTRACTED_LIT_WINDOW_NS = 20
+EXTRACTED_PULSES_COUNTED = 32
 
 
 # the sign-off run's bench folders, and the lines of the charge bench's log
@@ -88,26 +107,30 @@ meas tran dark_slope find slope at=cross
 """
 
 
-def lit_deck(corner, code, vauto, charge=model.CHARGE_C):
+def lit_deck(corner, code, vauto, charge=model.CHARGE_C, stop_ns=LIT_STOP_NS, window_ns=LIT_WINDOW_NS,
+             counted=PULSES_COUNTED):
     vdd = corner["vdd"]
-    start = LIT_STOP_NS - LIT_WINDOW_NS
-    arrival = LIT_STOP_NS - 5
+    start = stop_ns - window_ns
+    arrival = stop_ns - 5
+
+    # in's rising crossing nearest the pulse, which comes before it where in lies above Vm at the pulse
+    lead = arrival - model.PERIOD_S / 2 * 1e9
     return f"""* locked run, 10 fC at 2 GHz from a warm start, written by potlock.accuracy
 {receiver(corner, code, charge)}
 Xtrip trip trip vdd 0 inverter
 .ic v(xdut.vauto)={vauto}
 .control
-tran 2p {LIT_STOP_NS}n
+tran 2p {stop_ns}n
 meas tran first when v(xdut.reset)={vdd / 2} rise=1 from={start}n
-meas tran last when v(xdut.reset)={vdd / 2} rise={PULSES_COUNTED} from={start}n
+meas tran last when v(xdut.reset)={vdd / 2} rise={counted} from={start}n
 meas tran trip_v find v(trip) at=1n
 meas tran arrival find v(in) at={arrival}n
-meas tran cross when v(in)=v(trip) rise=1 from={arrival}n
+meas tran cross when v(in)=v(trip) rise=1 from={lead:g}n
 let slope = deriv(v(in))
 meas tran lit_slope find slope at=cross
 meas tran reset_fall when v(xdut.reset)={vdd / 2} fall=1 from={arrival}n
-meas tran vauto_end find v(xdut.vauto) at={LIT_STOP_NS}n
-meas tran supply avg i(vdd) from={start}n to={LIT_STOP_NS}n
+meas tran vauto_end find v(xdut.vauto) at={stop_ns}n
+meas tran supply avg i(vdd) from={start}n to={stop_ns}n
 .endc
 .end
 """
@@ -151,13 +174,13 @@ class Runner:
         self.table = devices.load()
         self.corners = spice.corners()
         self.folder = Path(folder)
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0))
         self.cache = {}
         self.results = {}
         self.cells = "".join(netlist.netlist(cell, self.view) for cell in netlist.CELLS)
 
-    def receiver(self, name):
-        return model.Receiver(self.view, self.table, name, self.cache)
+    def receiver(self, name, wiring=None):
+        return model.Receiver(self.view, self.table, name, self.cache, wiring)
 
     def prediction(self, name):
         entry = self.data.get("predicted", {}).get(name)
@@ -165,9 +188,9 @@ class Runner:
             raise AccuracyError(f"the sizing view has no prediction for corner {name}")
         return entry
 
-    def simulate(self, jobs):
-        """Run (name, deck text, measures) jobs, each in its own folder."""
-        cells = {"cells.spice": self.cells}
+    def simulate(self, jobs, cells=None):
+        """Run (name, deck text, measures) jobs, each in its own folder, on the schematic or the cells given."""
+        cells = {"cells.spice": self.cells if cells is None else cells}
 
         def one(job):
             name, deck, wanted = job
@@ -176,13 +199,13 @@ class Runner:
             return name, spice.measures(output, wanted, f"{folder}/run.out")
 
         # a dark run that the tool part made already serves the sweep too
-        fresh = [job for job in jobs if job[0] not in self.results]
+        fresh = list({job[0]: job for job in jobs if job[0] not in self.results}.values())
         with ThreadPoolExecutor(self.workers) as pool:
             self.results.update(pool.map(one, fresh))
         return {job[0]: self.results[job[0]] for job in jobs}
 
-    def dark_job(self, name, code, vauto, step_ps=TOOL_STEP_PS):
-        tag = f"dark_{name}_code{code}_vauto{vauto:.3f}_step{step_ps:g}p"
+    def dark_job(self, name, code, vauto, step_ps=TOOL_STEP_PS, prefix=""):
+        tag = f"{prefix}dark_{name}_code{code}_vauto{vauto:.4f}_step{step_ps:g}p"
         return tag, dark_deck(self.corners[name], code, vauto, step_ps), ("first", "last", "trip_v", "cross",
                                                                          "dark_slope")
 
@@ -233,9 +256,12 @@ class Runner:
             notes.append(f"{name}: lit run locked")
         return rows, notes
 
-    def benches(self, folder):
-        """The model's least charge and jitter at the committed codes against the charge and jitter benches."""
-        committed = codes.load()
+    def benches(self, folder, wiring_path=wiring_view.VIEW, codes_path=codes.CODES):
+        """The model's least charge and jitter at the committed codes against the charge and jitter benches.
+
+        The benches run on the extracted macro, so the model takes the extracted wiring.
+        """
+        committed = codes.load(codes_path)
         logs = {}
         for name in TOOL_CORNERS:
             for bench in ("charge", "jitter"):
@@ -244,6 +270,7 @@ class Runner:
                     logs[bench, name] = path.read_text()
                 except OSError as error:
                     raise AccuracyError(f"cannot read {path}: {error.strerror}") from None
+        wiring = wiring_view.load(wiring_path)
 
         rows, notes = [], []
         for name in TOOL_CORNERS:
@@ -253,7 +280,7 @@ class Runner:
             jitter = spice.measures(logs["jitter", name], ["added_jitter_ps"],
                                     str(where).format("jitter"))["added_jitter_ps"]
 
-            receiver = self.receiver(name)
+            receiver = self.receiver(name, wiring)
             least = receiver.least_charge(code)
             predicted = None if least is None else least * 1e15
             rows.append(("benches", name, "least_charge", predicted, nearest(predicted, low, high)))
@@ -270,12 +297,7 @@ class Runner:
         points = {}
         for name in names:
             entry = self.prediction(name)
-            units = (entry["code"] + 1) // 2
-            trial_codes = sorted({2 * max(1, units - SWEEP_UNITS) - 1, entry["code"],
-                            2 * min(sum(design.WEIGHTS), units + SWEEP_UNITS) - 1})
-            vautos = [round(entry["vauto"] + step, 3) for step in (-SWEEP_VAUTO_V, 0.0, SWEEP_VAUTO_V)]
-            points[name] = sorted({(entry["code"], vauto) for vauto in vautos}
-                                  | {(code, round(entry["vauto"], 3)) for code in trial_codes})
+            points[name] = sweep_points(entry["code"], entry["vauto"], 3)
         jobs = [self.dark_job(name, code, vauto, SWEEP_STEP_PS) for name in names for code, vauto in points[name]]
         results = self.simulate(jobs)
 
@@ -288,6 +310,112 @@ class Runner:
                 rows.append(("period_model", name, f"code{code}_vauto{vauto:.3f}",
                              receiver.dark_frequency(vauto, code), frequency))
         return rows
+
+    def extracted(self, netlist_path=EXTRACTED, wiring_path=wiring_view.VIEW, codes_path=codes.CODES):
+        """The tool part's figures and the period sweep on the extracted macro.
+
+        The runs take each corner's committed code and settled vauto, and the model the extracted wiring.
+        """
+        cells = extracted_cells(netlist_path, self.view)
+        wiring = wiring_view.load(wiring_path)
+        points = operating_points(codes_path, self.corners)
+
+        # jobs
+        sweeps = {name: sweep_points(point["code"], point["vauto"], 4) for name, point in points.items()}
+        dark = {name: self.dark_job(name, point["code"], point["vauto"], EXTRACTED_DARK_STEP_PS, "extracted_")
+                for name, point in points.items()}
+        lit = {name: (f"extracted_lit_{name}",
+                      lit_deck(self.corners[name], points[name]["code"], points[name]["vauto"],
+                               stop_ns=EXTRACTED_LIT_STOP_NS, window_ns=EXTRACTED_LIT_WINDOW_NS,
+                               counted=EXTRACTED_PULSES_COUNTED),
+                      ("first", "last", "trip_v", "arrival", "cross", "lit_slope", "reset_fall", "vauto_end",
+                       "supply"))
+               for name in TOOL_CORNERS}
+        period_jobs = [self.dark_job(name, code, vauto, EXTRACTED_DARK_STEP_PS, "extracted_")
+                       for name in points for code, vauto in sweeps[name]]
+        jobs = [*lit.values(), *(dark[name] for name in TOOL_CORNERS), *period_jobs]
+        results = self.simulate(jobs, cells)
+
+        # the tool part's figures
+        rows, notes = [], []
+        for name in TOOL_CORNERS:
+            point = points[name]
+            code, vauto = point["code"], point["vauto"]
+            receiver = self.receiver(name, wiring)
+            ring = results[dark[name][0]]
+            run = results[lit[name][0]]
+            state = receiver.lock(code)
+            rows.append(("extracted", name, "frequency", receiver.dark_frequency(vauto, code),
+                         (DARK_LAST_EDGE - DARK_FIRST_EDGE) / (ring["last"] - ring["first"])))
+            rows.append(("extracted", name, "dark_slope",
+                         float(model.FUNCTIONS["slope_rise"](receiver.i_pre(vauto), 0.0, receiver.c_in)),
+                         ring["dark_slope"]))
+            notes.append(f"{name}: code {code}, settled vauto {vauto:.4f} V from {point['run']}")
+            if state is None:
+                notes.append(f"{name}: the model finds no lock at code {code}")
+
+            period = (run["last"] - run["first"]) / (EXTRACTED_PULSES_COUNTED - 1)
+            if abs(period - model.PERIOD_S) < 0.01 * model.PERIOD_S:
+                arrival = (EXTRACTED_LIT_STOP_NS - 5) * 1e-9
+                figures = (("lit_slope", "slope_lit", run["lit_slope"]),
+                           ("margin_in", "margin_in", run["trip_v"] - run["arrival"]),
+                           ("margin_reset", "margin_reset", arrival + model.PERIOD_S - run["reset_fall"]))
+                for item, key, measured in figures:
+                    rows.append(("extracted", name, item, None if state is None else float(state[key]), measured))
+                rows.append(("extracted", name, "supply_current",
+                             None if state is None else receiver.supply_current(state), -run["supply"]))
+                notes.append(f"{name}: lit run locked, vauto {run['vauto_end']:.4f} V at its end")
+                if run["cross"] < arrival:
+                    notes.append(f"{name}: in crosses Vm before the pulse in the lit run, so its lit slope is "
+                                 "the ring's own")
+            else:
+                rows.append(("extracted", name, "lock", model.PERIOD_S, period))
+                notes.append(f"{name}: the lit run is not locked (reset period {period * 1e12:.1f} ps)")
+            rows.append(("extracted", name, "locked_vauto", None if state is None else state["vauto"], vauto))
+            rows.append(("extracted", name, "trip_point", receiver.vm, run["trip_v"]))
+
+        # the period sweep
+        for name in points:
+            receiver = self.receiver(name, wiring)
+            for code, vauto in sweeps[name]:
+                ring = results[self.dark_job(name, code, vauto, EXTRACTED_DARK_STEP_PS, "extracted_")[0]]
+                rows.append(("period_extracted", name, f"code{code}_vauto{vauto:.4f}",
+                             receiver.dark_frequency(vauto, code),
+                             (DARK_LAST_EDGE - DARK_FIRST_EDGE) / (ring["last"] - ring["first"])))
+        return rows, notes
+
+
+def sweep_points(code, vauto, digits):
+    """The code at three vautos around this one, and two units to either side at this vauto."""
+    units = (code + 1) // 2
+    trial_codes = {2 * max(1, units - SWEEP_UNITS) - 1, code, 2 * min(sum(design.WEIGHTS), units + SWEEP_UNITS) - 1}
+    vautos = [round(vauto + step, digits) for step in (-SWEEP_VAUTO_V, 0.0, SWEEP_VAUTO_V)]
+    return sorted({(code, value) for value in vautos} | {(trial, round(vauto, digits)) for trial in trial_codes})
+
+
+def extracted_cells(path, view):
+    """The flat extracted macro, with the schematic inverter for the decks' trip point where it has none."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise AccuracyError(f"cannot read the extracted netlist {path}: {error.strerror}; make {EXTRACTED_TARGET} "
+                            "writes it with signoff extract") from None
+    if not SUBCIRCUIT.search(text):
+        raise AccuracyError(f"the extracted netlist {path} has no subcircuit clock_receiver")
+    if INVERTER.search(text):
+        return text
+    return text + "\n" + netlist.netlist("inverter", view)
+
+
+def operating_points(path, names):
+    """Each corner's committed code and settled vauto, with the run that settled it."""
+    committed, settled = codes.load(path), codes.settled(path)
+    missing = [name for name in names if name not in committed]
+    if missing:
+        raise AccuracyError(f"the committed codes {path} have no corner {', '.join(missing)}")
+    return {name: {"code": committed[name]["code"], "vauto": settled[name]["vauto"], "run": settled[name]["run"]}
+            for name in names}
 
 
 def charge_interval(text, where):
@@ -315,14 +443,14 @@ def nearest(predicted, low, high):
 
 
 def report(rows, notes, found, unlisted, stale):
-    lines = [f"{'check':13s} {'corner':8s} {'item':22s} {'model':>11s} {'ngspice':>11s} {'miss':>7s}"]
+    lines = [f"{'check':16s} {'corner':8s} {'item':22s} {'model':>11s} {'ngspice':>11s} {'miss':>7s}"]
     for check, corner, item, predicted, measured in rows:
         mark = " listed" if (check, corner, item) in found and (check, corner, item) not in unlisted else ""
         mark = " UNLISTED" if (check, corner, item) in unlisted else mark
         if predicted is None:
-            lines.append(f"{check:13s} {corner:8s} {item:22s} {'no lock':>11s} {measured:11.4g} {'':>7s}{mark}")
+            lines.append(f"{check:16s} {corner:8s} {item:22s} {'no lock':>11s} {measured:11.4g} {'':>7s}{mark}")
             continue
-        lines.append(f"{check:13s} {corner:8s} {item:22s} {predicted:11.4g} {measured:11.4g} "
+        lines.append(f"{check:16s} {corner:8s} {item:22s} {predicted:11.4g} {measured:11.4g} "
                      f"{miss(predicted, measured) * 100:+6.1f}%{mark}")
     lines += notes
     for entry in unlisted:
@@ -334,27 +462,34 @@ def report(rows, notes, found, unlisted, stale):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m potlock.accuracy", description="Compare the model with ngspice.")
-    parser.add_argument("--part", choices=("tool", "sweep", "all", "benches"), default="all",
-                        help="benches reads the charge and jitter benches of a sign-off run from --results")
+    parser.add_argument("--part", choices=("tool", "sweep", "all", "benches", "extracted"), default="all",
+                        help="benches reads the charge and jitter benches of a sign-off run from --results; "
+                             "extracted runs the tool part and the sweep on the extracted macro")
     parser.add_argument("--results", default=str(RESULTS))
     parser.add_argument("--view", default=str(design.VIEW))
+    parser.add_argument("--netlist", default=str(EXTRACTED), help="extracted macro (signoff extract makes it)")
+    parser.add_argument("--wiring", default=str(wiring_view.VIEW))
+    parser.add_argument("--codes", default=str(codes.CODES))
     parser.add_argument("--misses", default=str(misses.LIST))
-    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--folder", help=f"run folder, {FOLDER} or for the extracted part {EXTRACTED_FOLDER}")
     parser.add_argument("--workers", type=int, default=None)
     arguments = parser.parse_args(argv)
+    folder = arguments.folder or (EXTRACTED_FOLDER if arguments.part == "extracted" else FOLDER)
     try:
         accepted = misses.load(arguments.misses)
-        runner = Runner(arguments.view, arguments.folder, arguments.workers)
+        runner = Runner(arguments.view, folder, arguments.workers)
         rows, notes = [], []
         if arguments.part in ("tool", "all"):
             rows, notes = runner.tool()
         if arguments.part in ("sweep", "all"):
             rows += runner.sweep()
         if arguments.part == "benches":
-            rows, notes = runner.benches(arguments.results)
+            rows, notes = runner.benches(arguments.results, arguments.wiring, arguments.codes)
+        if arguments.part == "extracted":
+            rows, notes = runner.extracted(arguments.netlist, arguments.wiring, arguments.codes)
         found, unlisted, stale = judge(rows, accepted)
     except (AccuracyError, spice.SpiceError, design.DesignError, devices.DeviceTableError, model.ModelError,
-            misses.MissListError, codes.CodesError) as error:
+            misses.MissListError, codes.CodesError, wiring_view.WiringError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1
     print(report(rows, notes, found, unlisted, stale))
