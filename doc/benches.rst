@@ -425,6 +425,118 @@ extract`` writes, and ``python -m potlock.benches.held band`` holds each
 result to 1.6 GHz to 2.0 GHz. A corner outside fails unless it is a listed
 miss in ``design/accepted_misses.toml``.
 
+Model against the extracted macro
+---------------------------------
+
+The macro that we sign off is the extracted one, so ``python -m
+potlock.accuracy --part extracted`` (``make accuracy-extracted``) compares
+the model with runs of the extracted netlist as well as the schematic. Each
+corner runs at its committed code and at the settled ``vauto`` that
+``design/codes.json`` records, and the model takes the wiring capacitance of
+``design/wiring.json``. The macro's subcircuit is flat, so the part adds the
+schematic inverter for the trip point.
+
+At tt, ss 1.14 V and ff 1.26 V a dark run with ``vauto`` held gives the
+frequency and the dark slope, and a lit run started warm from the settled
+``vauto`` gives the lit slope, both margins, the supply current and the trip
+point. The model's locked ``vauto`` is compared with the settled value itself.
+The part then sweeps the dark ring over ``vauto`` and code around every
+corner's point, as the schematic sweep does, as the check
+``period_extracted``. The dark runs take a 10 ps step, which gave the
+frequency and dark slope of a 2 ps run within 0.15 % at tt, so the sweep's
+middle point serves both checks. The lit runs count 32 periods from 20 ns of
+a 40 ns run, which gave the figures of a 60 ns run within 2 % at tt. The
+whole part took 257 s on one core.
+
+Results at commit 0b4f58c, with the settled ``vauto`` of the run of
+``python -m potlock.benches.settled`` at commit 177df7c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - vauto (V)
+     - Dark ring, model (GHz)
+     - Dark ring, ngspice (GHz)
+     - Dark slope, model (V/ns)
+     - Dark slope, ngspice (V/ns)
+     - Vm, model (mV)
+     - Vm, ngspice (mV)
+   * - tt
+     - 13
+     - 0.5639
+     - 1.670
+     - 1.663
+     - 1.62
+     - 1.72
+     - 599
+     - 603
+   * - ss_1v14
+     - 63
+     - 0.3434
+     - 1.594
+     - 1.495
+     - 2.52
+     - 2.73
+     - 566
+     - 572
+   * - ff_1v26
+     - 7
+     - 0.7905
+     - 1.184
+     - 1.273
+     - 0.736
+     - 0.719
+     - 627
+     - 630
+
+With the extracted wiring the model's dark ring lies within 7 % of the
+macro's at the settled points and within 11.5 % over the whole sweep, where
+the worst point is ff 1.26 V with ``vauto`` 50 mV above the settled value.
+The dark slope agrees within 8 % and the trip point within 1 %.
+
+The model finds no lock at any of the three committed codes. Where its
+locked cycle closes at all, its duty stays below the pump's balance duty, so
+the duty loop has no balance point. The lit slope, both margins, the supply
+current and the locked ``vauto`` are therefore listed misses of any size
+(the ``potlock:miss:extracted`` rows of ``signoff/pending``) until the model
+is mended. The lit runs on the macro do lock at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lit slope (V/ns)
+     - in below Vm (mV)
+     - reset low before pulse (ps)
+     - Supply (uA)
+     - vauto at 40 ns (V)
+   * - tt
+     - 25.2
+     - 49
+     - 187
+     - 143.7
+     - 0.5667
+   * - ss_1v14
+     - 55.8
+     - 235
+     - 136
+     - 127.6
+     - 0.3377
+   * - ff_1v26
+     - 24.3
+     - 46
+     - 194
+     - 164.3
+     - 0.7811
+
+Only ``vauto`` is preset in the lit runs, so by 40 ns it has moved from the
+settled value by 3 mV at tt and by 6 mV and 9 mV at the other two corners.
+The benches part takes the same wiring, and with it the model finds no lock
+at tt and ff 1.26 V either, where it predicted a least charge of 6.7 fC and
+8.3 fC with the old wiring estimates.
+
 Lock search
 -----------
 

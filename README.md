@@ -56,7 +56,8 @@ The project needs the tool `signoff`, and `signoff run` is its sign-off. It runs
 | command | what it compares | limit |
 |---|---|---|
 | `python -m potlock.accuracy` | dark frequency, dark and lit slope, both margins, supply current, peak of `in`, locked `vauto` and trip point at tt, ss 1.14 V and ff 1.26 V, and the dark ring over `vauto` and code at every corner, against schematic runs in ngspice | 20 % |
-| `python -m potlock.accuracy --part benches` | the least charge and the jitter at tt, ss 1.14 V and ff 1.26 V at the committed codes, against the charge and jitter benches of the last `signoff run` | 20 % |
+| `python -m potlock.accuracy --part extracted` | the same figures but the peak of `in`, and the dark ring over `vauto` and code at every corner, against runs of the extracted macro at the committed codes and the settled `vauto`, with the model on the extracted wiring of `design/wiring.json` (`make accuracy-extracted`). In the run of commit 0b4f58c the model finds no lock at any of the three codes, so its locked figures stand as listed misses, while its dark ring agrees within 11.5 % ("Model against the extracted macro" in `doc/benches.rst`) | 20 % |
+| `python -m potlock.accuracy --part benches` | the least charge and the jitter at tt, ss 1.14 V and ff 1.26 V at the committed codes, against the charge and jitter benches of the last `signoff run`, with the model on the extracted wiring | 20 % |
 | `python -m potlock.pumpcheck` | the pump's current ratio over `vauto` from 0.3 V to 0.9 V, its ramp time and the duty it sets, at every corner | 10 %, 20 %, 2 points |
 
 A miss past the limit fails unless it is listed in `design/accepted_misses.toml`, and a listed miss that no longer happens fails too. Every listed miss also stands in `signoff/pending`.
