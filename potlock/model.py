@@ -58,6 +58,7 @@ class Receiver(Inverter, Capacitance, Pump, ThirdStage, DarkRing, LockedCycle, F
         self.corner = corner
         self.vdd = self.devices.vdd
         self.weights = view.weights
+        self._saturation = None
         self._inverter()
         self._capacitance()
         self._delay_tables()

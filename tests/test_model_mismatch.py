@@ -59,30 +59,36 @@ class DarkCycle(unittest.TestCase):
 
 
 class Settling(unittest.TestCase):
-    def test_settling_at_the_predicted_code(self):
-        # the sized view's own prediction at tt settles, slower than the pump's ramp alone
-        receiver = model.Receiver(VIEW, TABLE, "tt")
-        state = receiver.lock(CODE)
-        settle = receiver.settling(CODE)
-        self.assertGreater(settle, receiver.ramp_time(state["vauto"]))
+    @classmethod
+    def setUpClass(cls):
+        cls.tt = model.Receiver(VIEW, TABLE, "tt", wiring=wiring.load())
+
+    def test_settling_at_the_committed_code(self):
+        # on the extracted wiring at tt code 13 the loop settles slower than the pump's ramp alone
+        state = self.tt.lock(13)
+        settle = self.tt.settling(13)
+        self.assertGreater(settle, self.tt.ramp_time(state["vauto"]))
         self.assertLess(settle, 1e-6)
 
     def test_wider_band_settles_sooner(self):
-        receiver = model.Receiver(VIEW, TABLE, "tt")
-        self.assertLess(receiver.settling(CODE, band=0.02), receiver.settling(CODE, band=0.01))
+        self.assertLess(self.tt.settling(13, band=0.02), self.tt.settling(13, band=0.01))
 
     def test_net_current_charges_below_the_lock_and_discharges_above(self):
-        receiver = model.Receiver(VIEW, TABLE, "tt")
-        locked = receiver.lock(CODE)["vauto"]
-        self.assertGreater(receiver.pump_net(locked - 0.02, CODE), 0)
-        self.assertLess(receiver.pump_net(locked + 0.02, CODE), 0)
+        locked = self.tt.lock(13)["vauto"]
+        self.assertGreater(self.tt.pump_net(locked - 0.02, 13), 0)
+        self.assertLess(self.tt.pump_net(locked + 0.02, 13), 0)
+
+    def test_pulses_lift_the_unlocked_duty_above_the_dark_ring(self):
+        period, high = self.tt.dark_cycle(0.45, 13)
+        self.assertGreater(self.tt.unlocked_duty(0.45, 13), high / period)
+        self.assertGreater(self.tt.unlocked_duty(0.45, 13, charge=20e-15), self.tt.unlocked_duty(0.45, 13))
 
     def test_no_lock_gives_none(self):
-        receiver = model.Receiver(VIEW, TABLE, "tt", wiring=wiring.load())
+        receiver = model.Receiver(VIEW, TABLE, "ss_1v14", wiring=wiring.load())
         self.assertIsNone(receiver.settling(63))
 
     def test_stall_below_the_lock_fails(self):
-        receiver = model.Receiver(VIEW, TABLE, "tt", wiring=wiring.load())
+        receiver = model.Receiver(VIEW, TABLE, "ff_1v26", wiring=wiring.load())
         with self.assertRaises(model.ModelError) as caught:
             receiver.settling(7)
         self.assertIn("stalls", str(caught.exception))

@@ -92,7 +92,7 @@ class Study(unittest.TestCase):
 class Prediction(unittest.TestCase):
     def test_no_lock_fails(self):
         with self.assertRaises(sensitivity.SensitivityError) as caught:
-            sensitivity.predict(VIEW, TABLE, "tt", 63, wiring.load())
+            sensitivity.predict(VIEW, TABLE, "ss_1v14", 63, wiring.load())
         self.assertIn("no lock at code 63", str(caught.exception))
 
     def test_reference_diode_threshold_lowers_the_delay(self):

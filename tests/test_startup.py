@@ -45,13 +45,13 @@ class Judge(unittest.TestCase):
 
 class Predicted(unittest.TestCase):
     def test_stall_is_reported_not_raised(self):
-        receiver = model.Receiver(design.load(), devices.load(), "tt", wiring=wiring.load())
+        receiver = model.Receiver(design.load(), devices.load(), "ff_1v26", wiring=wiring.load())
         value, reason = startup.predicted(receiver, 7)
         self.assertIsNone(value)
         self.assertIn("stalls", reason)
 
     def test_no_lock_is_reported(self):
-        receiver = model.Receiver(design.load(), devices.load(), "tt", wiring=wiring.load())
+        receiver = model.Receiver(design.load(), devices.load(), "ss_1v14", wiring=wiring.load())
         value, reason = startup.predicted(receiver, 63)
         self.assertIsNone(value)
         self.assertIn("no lock at code 63", reason)

@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 from .equations import FALL_LEVEL_OVER_TIME, FUNCTIONS, SCALAR
 from .numerics import ModelError, root
 
@@ -9,12 +11,86 @@ from .numerics import ModelError, root
 TAIL_ROUNDS = 4
 FLOOR_V = 0.02
 
+# the reset device's current on a uniform grid of gate and drain voltages, and the rounds that find the
+# gate and the tail halfway down to Vm
+SATURATION_STEP_V = 0.025
+SATURATION_ROUNDS = 4
+
 
 class DarkRing:
     """The dark ring's falling edge, period and frequency."""
 
+    def _reset_device(self):
+        """The reset device's current on a grid over its gate and drain voltages."""
+        if self._saturation is None:
+            count = int(round(self.vdd / SATURATION_STEP_V)) + 1
+            steps = np.arange(count) * SATURATION_STEP_V
+            gates, drains = np.meshgrid(steps, steps, indexing="ij")
+            grid = self.current("front_end", "reset", gates.ravel(), drains.ravel()).reshape(gates.shape)
+            self._saturation = grid.tolist()
+
+            # halfway between the precharge switch turning off and vdd, where `reset` spends the fall
+            switch, reset = self.device("precharge", "switch"), self.device("front_end", "reset")
+            self.reset_gate = self.vdd - float(self.devices.data("p", switch.l)["vth"]) / 2
+            self.reset_threshold = float(self.devices.data("n", reset.l)["vth"])
+
+    def saturated(self, gate, drain):
+        """The reset device's current, bilinear in the grid."""
+        grid = self._saturation
+        across = min(max(gate / SATURATION_STEP_V, 0.0), len(grid) - 1.000001)
+        down = min(max(drain / SATURATION_STEP_V, 0.0), len(grid) - 1.000001)
+        row, column = int(across), int(down)
+        across, down = across - row, down - column
+        return ((1 - across) * ((1 - down) * grid[row][column] + down * grid[row][column + 1])
+                + across * ((1 - down) * grid[row + 1][column] + down * grid[row + 1][column + 1]))
+
     def falling(self, top, tail, i_dac):
-        """Time from `reset` rising to `in` crossing Vm, the slope there, and v(in) and the tail's voltage."""
+        """Time from `reset` rising to `in` crossing Vm, the slope there, and v(in) and the tail's voltage.
+
+        Down to Vm the reset device runs in saturation, and its current at the middle of the drop, with the
+        tail where it has risen to by then, carries `in` down along a straight line while the tail takes
+        what the units do not. Below Vm the device leaves saturation, and `in` and the tail share their
+        charge through its conductance while the units drain both.
+        """
+        c, c_tail, vm, g_reset = self.c_in, self.c_tail, self.vm, self.g_reset
+        tail_level_at = SCALAR["tail_level"]
+        if top != top:
+            raise ModelError(f"{self.corner}: v(in) is NaN at the top of the falling edge")
+        if top <= vm:
+            return self.shared(top, tail, i_dac)
+
+        # A small tail rises to where the device cuts off before `in` reaches Vm, and the charge is then
+        # shared through the device's conductance, as below Vm.
+        self._reset_device()
+        cutoff = self.reset_gate - self.reset_threshold
+        middle = tail
+        for _ in range(SATURATION_ROUNDS):
+            current = self.saturated(self.reset_gate - middle, (top + vm) / 2 - middle)
+            if not current > 0:
+                return self.shared(top, tail, i_dac)
+            cross = (top - vm) * c / current
+            middle = tail + max(current - i_dac, 0.0) * cross / (2 * c_tail)
+            if middle >= cutoff:
+                return self.shared(top, tail, i_dac)
+        lifted = max(tail + (current - i_dac) * cross / c_tail, FLOOR_V)
+        if lifted >= cutoff:
+            return self.shared(top, tail, i_dac)
+        fall_level = FALL_LEVEL_OVER_TIME(vm, lifted, i_dac, g_reset, c, c_tail)
+
+        def level(t):
+            if t <= cross:
+                return max(top - current * t / c, FLOOR_V)
+            return max(fall_level(t - cross), FLOOR_V)
+
+        def tail_level(t):
+            if t <= cross:
+                return max(tail + (current - i_dac) * t / c_tail, FLOOR_V)
+            return max(tail_level_at(vm, lifted, t - cross, i_dac, g_reset, c, c_tail), FLOOR_V)
+
+        return cross, -current / c, level, tail_level
+
+    def shared(self, top, tail, i_dac):
+        """The falling edge with the reset device as one conductance all the way."""
         c, c_tail, vm, g_reset = self.c_in, self.c_tail, self.vm, self.g_reset
         fall_level = FALL_LEVEL_OVER_TIME(top, tail, i_dac, g_reset, c, c_tail)
         tail_level_at, fall_slope = SCALAR["tail_level"], SCALAR["fall_slope"]

@@ -9,6 +9,10 @@ from .numerics import ModelError, root, spaced
 from .stimulus import CHARGE_C, PERIOD_S, PULSE_HALF_S, pulse_charge_at, pulse_current_at
 
 
+# how far above Vm the ring may have carried `in` when the pulse lands
+LEAD_SPAN_V = 0.3
+
+
 class LockedCycle:
     """The locked cycle, and the lock where its duty meets the pump's balance."""
 
@@ -33,6 +37,8 @@ class LockedCycle:
             return root(short, 0.0, period, 1e-16)
 
         def rise(start):
+            if start >= vm:
+                return lead(start)
             rise_cross = crossing_up(start)
             if rise_cross is None:
                 return None
@@ -48,6 +54,26 @@ class LockedCycle:
             # the whole pulse lands before `in` falls back to Vm
             top = start + (i_pre * switched + charge) / c
             return rise_cross, photo_at_rise, slope_lit, reset_rise, switched, top
+
+        def lead(start):
+            """The rise where the ring crossed Vm before the pulse and INV1 is still switching when it lands.
+
+            The pulse lifts `in` and speeds INV1, so `reset` rises after the pulse's own delay or the dark
+            ring's, whichever ends first; where the dark ring's edge came before the pulse, the pulse lands
+            in the high phase and does not lead this cycle.
+            """
+            slope_dark = FUNCTIONS["slope_rise"](i_pre, 0.0, c)
+            crossed = -(start - vm) * c / i_pre
+            dark_delay, dark_lag = self.switching(slope_dark)
+            if crossed + dark_delay <= 0:
+                return None
+            height = start + (charge + i_pre * 2 * PULSE_HALF_S) / c - vm
+            delay, lag = self.delay_lit(height)
+            if crossed + dark_delay < delay:
+                delay, lag = crossed + dark_delay, dark_lag
+            switched = delay + lag
+            top = start + (i_pre * switched + charge) / c
+            return crossed, 0.0, slope_dark, delay, switched, top
 
         # The rise reads neither the code nor the reset branch, and every code scans the same starts at the
         # same vauto, so the rises are kept in the cache. Within the cycle, brentq starts from two starts
@@ -81,7 +107,7 @@ class LockedCycle:
                                  "switched": switched, "released": released, "i_recharge": i_recharge}
             return runs[start, tail]
 
-        highest = vm - 1e-4
+        highest = min(vm + LEAD_SPAN_V, self.vdd - 1e-3)
         lowest = max(0.0, vm - (charge + i_pre * period) / c) + 1e-4
         if lowest >= highest:
             return None
@@ -106,7 +132,7 @@ class LockedCycle:
             if state["tail_end"] == tail:
                 break
             tail = state["tail_end"]
-        # locked only if the pulse itself carries `in` across Vm
+        # locked only if the pulse lands before the edge it moves, and inside the period
         if state["reset_fall"] >= period or state["rise_cross"] > 2 * PULSE_HALF_S:
             return None
         state["vauto"] = vauto

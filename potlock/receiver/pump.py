@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from .numerics import bisect
+from .stimulus import CHARGE_C, PERIOD_S
 
 
 class Pump:
@@ -46,15 +47,26 @@ class Pump:
         charging, discharging = self.pump(vauto)
         return discharging / (charging + discharging)
 
+    def unlocked_duty(self, vauto, code, charge=CHARGE_C, period=PERIOD_S):
+        """Duty of the ring where the pulses do not lock it.
+
+        The pulses land at every phase of the ring, so on average their current adds to the precharge's,
+        and the reset branch, whose mean current over the high phase the dark ring gives, takes both out
+        over a longer high phase.
+        """
+        dark, high = self.dark_cycle(vauto, code)
+        if not math.isfinite(dark) or high <= 0:
+            return 0.0
+        i_pre = self.i_pre(vauto)
+        share = high / dark
+        discharge = i_pre * (1 - share) / share
+        return min((i_pre + charge / period) / (i_pre + discharge), 1.0)
+
     def pump_net(self, vauto, code):
         """The pump's mean current into `vauto` at this `vauto`, with the locked cycle's duty where the model
-        finds one and the dark ring's elsewhere."""
+        finds one and the unlocked ring's elsewhere."""
         state = self.cycle(vauto, code)
-        if state is None:
-            period, high = self.dark_cycle(vauto, code)
-            duty = high / period if math.isfinite(period) else 0.0
-        else:
-            duty = state["duty"]
+        duty = self.unlocked_duty(vauto, code) if state is None else state["duty"]
         charging = float(np.interp(vauto, self.vauto_grid, self.charging_grid))
         discharging = float(np.interp(vauto, self.vauto_grid, self.discharging_grid))
         return duty * charging - (1 - duty) * discharging
