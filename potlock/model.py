@@ -58,20 +58,20 @@ class Receiver(Inverter, Capacitance, Pump, ThirdStage, DarkRing, LockedCycle, F
         self.corner = corner
         self.vdd = self.devices.vdd
         self.weights = view.weights
-        self._saturation = None
         self._inverter()
         self._capacitance()
         self._delay_tables()
         self._bias()
         self._grids()
         self._pump_grids()
+        self._reset_device()
 
         # everything a locked cycle reads, so that receivers that differ only elsewhere share their locks
         arrays = (self.vauto_grid, self.precharge_grid, self.level_grid, self.recharge_grid, self.discharge_grid,
                   self.duty_grid, self.delay_rise_table, self.delay_fall_table, self.lag_rise_table,
                   self.lag_fall_table, self.delay_step_table, self.lag_step_table)
-        self.identity = (self.vdd, self.vm, self.c_in, self.c_tail, self.g_reset, tuple(self.weights),
-                         *(np.ascontiguousarray(array, dtype=float).tobytes() for array in arrays))
+        self.identity = (self.vdd, self.vm, self.c_in, self.c_tail, self.g_reset, self.reset_gate, tuple(self.weights),
+                         *(np.ascontiguousarray(array, dtype=float).tobytes() for array in (*arrays, self._saturation)))
 
         # and what the rise before the fall reads
         self._rise_identity = (self.c_in, self.vm, self.delay_step_table.tobytes(), self.lag_step_table.tobytes())

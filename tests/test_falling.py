@@ -38,11 +38,20 @@ class Saturated(unittest.TestCase):
         higher = self.tt.falling(self.tt.vm + 0.6, 0.08, self.i_dac)[0]
         self.assertGreater(higher, lower)
 
-    def test_small_tail_shares_its_charge_instead(self):
-        # the old 0.5 fF estimate leaves a tail that reaches the device's cutoff before `in` reaches Vm
+    def test_tail_at_the_cutoff_shares_its_charge(self):
+        tail = self.tt.reset_gate - self.tt.reset_threshold
+        top = self.tt.vm + 0.6
+        self.assertEqual(self.tt.falling(top, tail, self.i_dac)[:2], self.tt.shared(top, tail, self.i_dac)[:2])
+
+    def test_smaller_tail_rises_further_and_slows_the_fall(self):
         small = model.Receiver(VIEW, TABLE, "tt")
-        top, i_dac = small.vm + 0.6, small.i_dac(0.57, 13)
-        self.assertEqual(small.falling(top, 0.08, i_dac)[:2], small.shared(top, 0.08, i_dac)[:2])
+        top = small.vm + 0.6
+        self.assertGreater(small.falling(top, 0.08, self.i_dac)[0], self.tt.falling(top, 0.08, self.i_dac)[0])
+
+    def test_saturated_current_is_the_table_on_its_grid(self):
+        found = self.tt.saturated(0.9, 0.5)
+        table = float(self.tt.current("front_end", "reset", 0.9, 0.5))
+        self.assertAlmostEqual(found, table, delta=table * 1e-9)
 
     def test_top_below_vm_shares_its_charge(self):
         top = self.tt.vm - 0.05

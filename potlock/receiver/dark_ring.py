@@ -11,10 +11,11 @@ from .numerics import ModelError, root
 TAIL_ROUNDS = 4
 FLOOR_V = 0.02
 
-# the reset device's current on a uniform grid of gate and drain voltages, and the rounds that find the
-# gate and the tail halfway down to Vm
+# the reset device's current on a uniform grid of gate and drain voltages, and how closely the tail
+# halfway down to Vm is found
 SATURATION_STEP_V = 0.025
-SATURATION_ROUNDS = 4
+SATURATION_TOLERANCE_V = 1e-6
+SATURATION_SCALE = 1 / SATURATION_STEP_V
 
 
 class DarkRing:
@@ -22,27 +23,31 @@ class DarkRing:
 
     def _reset_device(self):
         """The reset device's current on a grid over its gate and drain voltages."""
-        if self._saturation is None:
-            count = int(round(self.vdd / SATURATION_STEP_V)) + 1
-            steps = np.arange(count) * SATURATION_STEP_V
-            gates, drains = np.meshgrid(steps, steps, indexing="ij")
-            grid = self.current("front_end", "reset", gates.ravel(), drains.ravel()).reshape(gates.shape)
-            self._saturation = grid.tolist()
+        count = int(round(self.vdd / SATURATION_STEP_V)) + 1
+        steps = np.arange(count) * SATURATION_STEP_V
+        gates, drains = np.meshgrid(steps, steps, indexing="ij")
+        grid = self.current("front_end", "reset", gates.ravel(), drains.ravel()).reshape(gates.shape)
+        self._saturation = grid.tolist()
+        self._saturation_last = count - 1.000001
 
-            # halfway between the precharge switch turning off and vdd, where `reset` spends the fall
-            switch, reset = self.device("precharge", "switch"), self.device("front_end", "reset")
-            self.reset_gate = self.vdd - float(self.devices.data("p", switch.l)["vth"]) / 2
-            self.reset_threshold = float(self.devices.data("n", reset.l)["vth"])
+        # halfway between the precharge switch turning off and vdd, where `reset` spends the fall
+        switch, reset = self.device("precharge", "switch"), self.device("front_end", "reset")
+        self.reset_gate = self.vdd - float(self.devices.data("p", switch.l)["vth"]) / 2
+        self.reset_threshold = float(self.devices.data("n", reset.l)["vth"])
 
     def saturated(self, gate, drain):
         """The reset device's current, bilinear in the grid."""
-        grid = self._saturation
-        across = min(max(gate / SATURATION_STEP_V, 0.0), len(grid) - 1.000001)
-        down = min(max(drain / SATURATION_STEP_V, 0.0), len(grid) - 1.000001)
+        grid, last = self._saturation, self._saturation_last
+        across = gate * SATURATION_SCALE
+        down = drain * SATURATION_SCALE
+        across = 0.0 if across < 0.0 else (last if across > last else across)
+        down = 0.0 if down < 0.0 else (last if down > last else down)
         row, column = int(across), int(down)
-        across, down = across - row, down - column
-        return ((1 - across) * ((1 - down) * grid[row][column] + down * grid[row][column + 1])
-                + across * ((1 - down) * grid[row + 1][column] + down * grid[row + 1][column + 1]))
+        across -= row
+        down -= column
+        low, high = grid[row], grid[row + 1]
+        return ((1 - across) * (low[column] + down * (low[column + 1] - low[column]))
+                + across * (high[column] + down * (high[column + 1] - high[column])))
 
     def falling(self, top, tail, i_dac):
         """Time from `reset` rising to `in` crossing Vm, the slope there, and v(in) and the tail's voltage.
@@ -59,19 +64,26 @@ class DarkRing:
         if top <= vm:
             return self.shared(top, tail, i_dac)
 
-        # A small tail rises to where the device cuts off before `in` reaches Vm, and the charge is then
-        # shared through the device's conductance, as below Vm.
-        self._reset_device()
+        # The tail halfway down is where the charge that the units leave has lifted it by then, and the
+        # device's current falls as the tail rises, so the two meet at one point. A
+        # small tail reaches the device's cutoff before `in` reaches Vm, and the charge is then shared
+        # through the device's conductance, as below Vm.
         cutoff = self.reset_gate - self.reset_threshold
-        middle = tail
-        for _ in range(SATURATION_ROUNDS):
-            current = self.saturated(self.reset_gate - middle, (top + vm) / 2 - middle)
-            if not current > 0:
-                return self.shared(top, tail, i_dac)
-            cross = (top - vm) * c / current
-            middle = tail + max(current - i_dac, 0.0) * cross / (2 * c_tail)
-            if middle >= cutoff:
-                return self.shared(top, tail, i_dac)
+        span = (top - vm) * c / (2 * c_tail)
+        gate, drain, saturated = self.reset_gate, (top + vm) / 2, self.saturated
+
+        def excess(middle):
+            current = saturated(gate - middle, drain - middle)
+            lifted = (1 - i_dac / current) * span if current > i_dac else 0.0
+            return tail + lifted - middle
+
+        if tail >= cutoff or excess(cutoff) >= 0:
+            return self.shared(top, tail, i_dac)
+        middle = tail if excess(tail) <= 0 else root(excess, tail, cutoff, SATURATION_TOLERANCE_V)
+        current = saturated(gate - middle, drain - middle)
+        if not current > 0:
+            return self.shared(top, tail, i_dac)
+        cross = (top - vm) * c / current
         lifted = max(tail + (current - i_dac) * cross / c_tail, FLOOR_V)
         if lifted >= cutoff:
             return self.shared(top, tail, i_dac)
