@@ -404,10 +404,11 @@ counted) gave the same least charge at every corner. The tt rerun used the
 bench as committed. The other four used a version that differed only in how
 it treats a held run whose ring has not locked, which none of their locked
 steps met. At tt and 2.5 fC the longer run gave a delay of 148.95 ps and a
-spread of 3.61 ps, so that step's delay is good to about 4 ps. The model predicts 6.7 fC at tt and 8.3 fC
-at ff and 1.26 V at these codes and finds no lock at ss and 1.14 V and code
-63, so its least charge misses the bench's and stands as a listed miss of
-``python -m potlock.accuracy --part benches``.
+spread of 3.61 ps, so that step's delay is good to about 4 ps. On the
+extracted wiring the model of commit 3ac1222 predicts 3.90 fC at tt and
+7.60 fC at ff and 1.26 V at these codes and finds no lock at ss and 1.14 V,
+so its least charge misses the bench's at all three corners and stands as a
+listed miss of ``python -m potlock.accuracy --part benches``.
 
 Free-running bench
 ------------------
@@ -434,108 +435,17 @@ the model with runs of the extracted netlist as well as the schematic. Each
 corner runs at its committed code and at the settled ``vauto`` that
 ``design/codes.json`` records, and the model takes the wiring capacitance of
 ``design/wiring.json``. The macro's subcircuit is flat, so the part adds the
-schematic inverter for the trip point.
-
-At tt, ss 1.14 V and ff 1.26 V a dark run with ``vauto`` held gives the
-frequency and the dark slope, and a lit run started warm from the settled
-``vauto`` gives the lit slope, both margins, the supply current and the trip
-point. The model's locked ``vauto`` is compared with the settled value itself.
-The part then sweeps the dark ring over ``vauto`` and code around every
-corner's point, as the schematic sweep does, as the check
-``period_extracted``. The dark runs take a 10 ps step, which gave the
-frequency and dark slope of a 2 ps run within 0.15 % at tt, so the sweep's
-middle point serves both checks. The lit runs count 32 periods from 20 ns of
-a 40 ns run, which gave the figures of a 60 ns run within 2 % at tt. The
-whole part took 257 s on one core.
-
-Results at commit 0b4f58c, with the settled ``vauto`` of the run of
-``python -m potlock.benches.settled`` at commit 177df7c:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - vauto (V)
-     - Dark ring, model (GHz)
-     - Dark ring, ngspice (GHz)
-     - Dark slope, model (V/ns)
-     - Dark slope, ngspice (V/ns)
-     - Vm, model (mV)
-     - Vm, ngspice (mV)
-   * - tt
-     - 13
-     - 0.5639
-     - 1.670
-     - 1.663
-     - 1.62
-     - 1.72
-     - 599
-     - 603
-   * - ss_1v14
-     - 63
-     - 0.3434
-     - 1.594
-     - 1.495
-     - 2.52
-     - 2.73
-     - 566
-     - 572
-   * - ff_1v26
-     - 7
-     - 0.7905
-     - 1.184
-     - 1.273
-     - 0.736
-     - 0.719
-     - 627
-     - 630
-
-With the extracted wiring the model's dark ring lies within 7 % of the
-macro's at the settled points and within 11.5 % over the whole sweep, where
-the worst point is ff 1.26 V with ``vauto`` 50 mV above the settled value.
-The dark slope agrees within 8 % and the trip point within 1 %.
-
-The model finds no lock at any of the three committed codes. Where its
-locked cycle closes at all, its duty stays below the pump's balance duty, so
-the duty loop has no balance point. The lit slope, both margins, the supply
-current and the locked ``vauto`` are therefore listed misses of any size
-(the ``potlock:miss:extracted`` rows of ``signoff/pending``) until the model
-is mended. The lit runs on the macro do lock at every corner:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Lit slope (V/ns)
-     - in below Vm (mV)
-     - reset low before pulse (ps)
-     - Supply (uA)
-     - vauto at 40 ns (V)
-   * - tt
-     - 25.2
-     - 49
-     - 187
-     - 143.7
-     - 0.5667
-   * - ss_1v14
-     - 55.8
-     - 235
-     - 136
-     - 127.6
-     - 0.3377
-   * - ff_1v26
-     - 24.3
-     - 46
-     - 194
-     - 164.3
-     - 0.7811
-
-Only ``vauto`` is preset in the lit runs, so by 40 ns it has moved from the
-settled value by 3 mV at tt and by 6 mV and 9 mV at the other two corners.
-The benches part takes the same wiring, and with it the model finds no lock
-at tt and ff 1.26 V either, where it predicted a least charge of 6.7 fC and
-8.3 fC with the old wiring estimates.
+schematic inverter for the trip point. At tt, ss 1.14 V and ff 1.26 V a dark
+run with ``vauto`` held gives the frequency and the dark slope, and a lit run
+started warm from the settled ``vauto`` gives the lit slope, both margins,
+the supply current and the trip point. The model's locked ``vauto`` is
+compared with the settled value itself. The part then sweeps the dark ring
+over ``vauto`` and code around every corner's point as the check
+``period_extracted``. The whole part took 257 s on one core at commit
+0b4f58c. Only ``vauto`` is preset in the lit runs, so by 40 ns it has moved
+from the settled value by 3 mV at tt and by 6 mV and 9 mV at ss 1.14 V and
+ff 1.26 V. "The model against the extracted macro" gives the results and
+what the model still misses.
 
 Lock search
 -----------

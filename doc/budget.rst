@@ -169,6 +169,9 @@ once. The model's unit tests hold each of these to the form it replaces.
 The times below are whole-process figures of that command on our shared
 development machine, which had other jobs running on most of its eight
 cores, so the commit's code took about twice as long as in the earlier run.
+The run of commit d39529b sized with the estimates that the committed view
+records (``--wiring estimate``) and wrote the committed view again bit for
+bit. Sized with the extracted wiring instead, one run took 32.5 s.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +192,7 @@ cores, so the commit's code took about twice as long as in the earlier run.
      - three, after one run to warm up
      - 50 s
      - 46 s to 57 s
+   * - commit d39529b, with the wiring view
+     - three, after one run to warm up, pinned to one core
+     - 25.1 s
+     - 23.0 s to 32.0 s

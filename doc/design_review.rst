@@ -420,8 +420,14 @@ is fixed in this sizing, and each stands in ``signoff/pending``.
        at 156 ns.
      - Medium
      - Model start-up as the loop's settling and size the pump against it.
-     - Open. The ramp check covers only the pump's own ramp, as the plan
-       defines it. ``lock_time_ns`` comes with the lock bench.
+     - Partly done. The model integrates the duty loop from a cold start
+       (``Receiver.settling``), and ``make settling-check`` compares it with
+       the time the long cold-start runs take to bring ``vauto`` within
+       10 mV at tt and ss 1.14 V. With the extracted wiring the model
+       settles at tt in 200 ns against the macro's 385 ns and finds no lock
+       at ss 1.14 V, so both comparisons stand as listed misses ("The model
+       against the extracted macro"). The pump is not sized against the
+       settle yet.
    * - T4. The quarter-width precharge fault is not caught.
      - The stand-in locked at all five corners with the quarter-width
        precharge, at ``vauto`` 0.28 V to 0.57 V.

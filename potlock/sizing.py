@@ -307,9 +307,17 @@ def evaluate_in_worker(cells):
     return evaluate((cells, WORKER["names"], WORKER["table"], WORKER["wiring"]))
 
 
+def require_locks(result):
+    """The capacitor, the predictions and the view need a lock at every corner."""
+    unlocked = [name for name, entry in result["corners"].items() if entry is None]
+    if unlocked:
+        raise SizingError(f"the model finds no lock at any code in any choice at {', '.join(unlocked)}")
+
+
 def size(table, names, wiring, workers=None):
     results = search(table, names, wiring, workers)
     best = results[0]
+    require_locks(best)
     width = capacitor(best, table, wiring)
     best["cells"]["vauto_cap"]["cap"] = device("sg13_lv_nmos", width, CAPACITOR_LENGTH)
     best = evaluate((best["cells"], names, table, wiring))

@@ -133,6 +133,13 @@ class BadInputs(unittest.TestCase):
         self.assertEqual(outcome.returncode, 1)
         self.assertIn("cannot read the wiring view", outcome.stderr)
 
+    def test_corner_without_lock_stops_the_sizing(self):
+        result = {"corners": {"tt": {"code": 13}, "ss_1v14": None, "ff_1v26": None}, "failures": []}
+        with self.assertRaises(sizing.SizingError) as caught:
+            sizing.require_locks(result)
+        self.assertIn("at ss_1v14, ff_1v26", str(caught.exception))
+        sizing.require_locks({"corners": {"tt": {"code": 13}}, "failures": []})
+
     def test_view_without_its_wiring(self):
         data = design.read()
         del data["wiring"]
