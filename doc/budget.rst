@@ -169,9 +169,12 @@ once. The model's unit tests hold each of these to the form it replaces.
 The times below are whole-process figures of that command on our shared
 development machine, which had other jobs running on most of its eight
 cores, so the commit's code took about twice as long as in the earlier run.
-The run of commit d39529b sized with the estimates that the committed view
-records (``--wiring estimate``) and wrote the committed view again bit for
-bit. Sized with the extracted wiring instead, one run took 32.5 s.
+The runs of commits d39529b and 62db503 sized with the estimates that the
+committed view records (``--wiring estimate``) and wrote the committed view
+again bit for bit. The saturated falling edge finds the tail halfway down
+with brentq in every fall, and the cycle now also scans starts above Vm,
+which costs the later commit its extra 8 s. With the extracted wiring the
+sizing stops at ss 1.14 V ("The model against the extracted macro").
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +199,7 @@ bit. Sized with the extracted wiring instead, one run took 32.5 s.
      - three, after one run to warm up, pinned to one core
      - 25.1 s
      - 23.0 s to 32.0 s
+   * - commit 62db503, with the saturated falling edge and the leading ring
+     - three, after one run to warm up, pinned to one core
+     - 32.8 s
+     - 31.8 s to 33.6 s
