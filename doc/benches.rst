@@ -507,8 +507,10 @@ weigh one unit each), and one unit moves the dark ring by 0.4 GHz to 0.8 GHz
 on the extracted netlist, more than the band is wide (design review T1). At ss
 and 1.14 V even code 63 runs below the band. The extracted ring is slower than
 the model's, by 23 % at tt and the sizing's code 17 (1.34 GHz in that run
-against the view's 1.74 GHz). Extraction adds 40 fF of wiring on ``tail`` and 4 fF on ``reset``,
-but no run has yet separated the causes of the difference.
+against the view's 1.74 GHz at the time). Extraction adds 40 fF of wiring on
+``tail`` and 4 fF on ``reset``, and with that wiring the model's dark ring now
+lies within 6 % of the extracted macro ("The model against the extracted
+macro").
 
 Quarter-width precharge
 -----------------------

@@ -72,7 +72,8 @@ The committed sizing view (``python -m potlock size``) places the dark ring
 in the band at all five corners, at codes 9 (ff 1.26 V) to 47 (ss 1.14 V).
 The review of this change ("Design review", T1 to T5) found the weak points,
 and the sized receiver shows the same ones. One unit moves the dark ring by
-0.43 GHz at ff and 1.26 V, about the band's width. The cold-start peak of
+0.45 GHz at ff and 1.26 V in the view of commit 3ac1222, about the band's
+width. The cold-start peak of
 ``in`` is still above 1.5 V, at 1.60 V to 1.64 V in the 10 ns schematic cold
 starts of ``python -m potlock.accuracy``, because the precharge runs at full
 strength while ``vauto`` is low. Both stand in ``signoff/pending``.
