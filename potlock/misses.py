@@ -41,3 +41,9 @@ def judge(found, accepted):
     """Misses that are not on the list, and listed misses that did not happen."""
     found = set(found)
     return sorted(found - accepted), sorted(accepted - found)
+
+
+def lines(prefix, unlisted, stale):
+    """What a comparison prints for misses off the list and listed misses that did not happen."""
+    return ([f"{prefix}: miss {'/'.join(entry)} is not on the list of accepted misses" for entry in unlisted]
+            + [f"{prefix}: listed miss {'/'.join(entry)} did not happen; take it off the list" for entry in stale])

@@ -73,8 +73,9 @@ class Receiver(Inverter, Capacitance, Pump, ThirdStage, DarkRing, LockedCycle, F
         self.identity = (self.vdd, self.vm, self.c_in, self.c_tail, self.g_reset, self.reset_gate, tuple(self.weights),
                          *(np.ascontiguousarray(array, dtype=float).tobytes() for array in (*arrays, self._saturation)))
 
-        # and what the rise before the fall reads
-        self._rise_identity = (self.c_in, self.vm, self.delay_step_table.tobytes(), self.lag_step_table.tobytes())
+        # and what the rise before the fall reads, where the pulse or the ring leads
+        self._rise_identity = (self.c_in, self.vm, self.delay_step_table.tobytes(), self.lag_step_table.tobytes(),
+                               self.delay_rise_table.tobytes(), self.lag_rise_table.tobytes())
 
     def device(self, cell, name):
         return self.view.device(cell, name)

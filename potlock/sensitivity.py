@@ -209,10 +209,8 @@ def main(argv=None):
                                                                       else "")
         print(f"{check:8s} {corner:4s} {item:18s} model {predicted:8.3f} ps against {value:8.3f} ps "
               f"{(predicted / value - 1) * 100:+6.1f}%{mark}")
-    for entry in unlisted:
-        print(f"spread: miss {'/'.join(entry)} is not on the list of accepted misses")
-    for entry in stale:
-        print(f"spread: listed miss {'/'.join(entry)} did not happen; take it off the list")
+    for line in misses.lines("spread", unlisted, stale):
+        print(line)
     return 1 if unlisted or stale else 0
 
 

@@ -76,10 +76,8 @@ def main(argv=None):
         print(f"{name:8s} {shown:>10s} {reference * 1e9:7.1f} ns{mark}")
     for note in notes:
         print(f"startup: {note}")
-    for entry in unlisted:
-        print(f"startup: miss {'/'.join(entry)} is not on the list of accepted misses")
-    for entry in stale:
-        print(f"startup: listed miss {'/'.join(entry)} did not happen; take it off the list")
+    for line in misses.lines("startup", unlisted, stale):
+        print(line)
     return 1 if unlisted or stale else 0
 
 

@@ -62,3 +62,8 @@ class Judging(unittest.TestCase):
         listed = {("accuracy", "tt", "lit_slope"), ("accuracy", "ff_1v26", "margin_in")}
         self.assertEqual(misses.judge(found, listed),
                          ([("accuracy", "tt", "frequency")], [("accuracy", "ff_1v26", "margin_in")]))
+
+    def test_lines_name_each_miss(self):
+        found = misses.lines("spread", [("spread", "tt", "sigma_study")], [("settling", "tt", "settle_vauto")])
+        self.assertEqual(found, ["spread: miss spread/tt/sigma_study is not on the list of accepted misses",
+                                 "spread: listed miss settling/tt/settle_vauto did not happen; take it off the list"])
