@@ -57,6 +57,17 @@ class Ladder(unittest.TestCase):
         self.assertEqual(len(charge.ladder(1.25)), 9)
         self.assertEqual(len(charge.ladder()), 7)
 
+    def test_floor_a_hair_from_a_step(self):
+        self.assertEqual(charge.ladder(2.5 + 0.5e-9)[-1], 2.5)
+        self.assertEqual(charge.ladder(2.5 + 1.5e-9)[-1], 3.54)
+
+    def test_window_spans_the_same_periods_at_every_stretch(self):
+        for stretch in (1, 2, 3):
+            with self.subTest(stretch=stretch):
+                span = charge.stop_s(stretch) - charge.count_start(stretch)
+                self.assertAlmostEqual(span / PERIOD, charge.WINDOW_PERIODS + 3, delta=1e-9)
+                self.assertGreaterEqual(charge.count_start(stretch), warm.window_start(stretch))
+
     def test_floor_above_the_first_step_fails(self):
         with self.assertRaisesRegex(charge.ChargeError, "no step"):
             charge.ladder(10.01)
@@ -189,6 +200,7 @@ class FakeWarm:
     def __init__(self, balances, outcomes):
         self.balances, self.outcomes = balances, outcomes
         self.runs = 0
+        self.offsets = []
 
     def __call__(self, bench, writer, stretch=1):
         return self
@@ -201,6 +213,7 @@ class FakeWarm:
 
     def settled_free(self, name, title, charge_fc, found, stop_s, start_s, periods, offset=0.0, **options):
         self.runs += 1
+        self.offsets.append(offset)
         if self.outcomes[charge_fc] is None:
             raise counters.MeasureError("every window tried has a pulse or an edge within 25 ps of an end")
         edges, left_ps = self.outcomes[charge_fc]
@@ -212,11 +225,25 @@ class FakeWarm:
 class Runs(unittest.TestCase):
     bench = mock.Mock(vdd=1.2, code=13, corner="tt")
 
-    def ladder(self, balances, outcomes, floor=2.5):
-        fake = FakeWarm(balances, outcomes)
-        with mock.patch.object(charge.warm, "Warm", fake):
-            steps, _ = charge.run_ladder(self.bench, 0.564, floor, limits=LIMITS, report=lambda line: None)
+    def ladder(self, balances, outcomes, floor=2.5, report=lambda line: None):
+        self.fake = FakeWarm(balances, outcomes)
+        with mock.patch.object(charge.warm, "Warm", self.fake):
+            steps, _ = charge.run_ladder(self.bench, 0.564, floor, limits=LIMITS, report=report)
         return steps
+
+    def test_next_step_starts_from_the_offset_of_the_last_settled_point(self):
+        # the first step settles 1 mV above its window's mean of 0.56 V, which lies 10 mV above its held balance
+        self.ladder({10.0: 0.55, 8.41: 0.53}, {10.0: (64, 0.12), 8.41: (63, 0.0)})
+        self.assertEqual(len(self.fake.offsets), 2)
+        self.assertEqual(self.fake.offsets[0], 0.0)
+        self.assertAlmostEqual(self.fake.offsets[1], 0.011, delta=1e-9)
+
+    def test_progress_line_gives_the_delay_in_picoseconds(self):
+        lines = []
+        self.ladder({10.0: 0.56}, {10.0: (64, 0.01)}, floor=10.0, report=lines.append)
+        self.assertEqual(len(lines), 1)
+        self.assertIn("delay 230.00 ps, spread 0.00 ps", lines[0])
+        self.assertIn("+0.010 ps still to settle", lines[0])
 
     def test_stops_at_the_first_unlocked_step(self):
         outcomes = {10.0: (64, 0.01), 8.41: (64, 0.02), 7.07: (63, 0.0), 5.95: (64, 0.0)}

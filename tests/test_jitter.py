@@ -70,6 +70,12 @@ class Spectra(unittest.TestCase):
         self.assertAlmostEqual(found.pole_hz / 130e6, 1, delta=0.01)
         self.assertTrue(np.allclose(found.density, 2.3e-12 * np.sqrt(1 + 20e6 / FREQUENCY)))
 
+    def test_corner_between_grid_points(self):
+        # the grid steps by 6 % near 23 MHz, between 22.4 MHz and 23.7 MHz
+        found = spectrum(corner_hz=23e6)
+        self.assertFalse(np.any(np.isclose(FREQUENCY, 23e6, rtol=0.01)))
+        self.assertAlmostEqual(jitter.flicker_corner(found.frequency, found.density) / 23e6, 1, delta=0.005)
+
     def test_corner_below_the_band(self):
         found = spectrum(corner_hz=100)
         self.assertIsNone(jitter.flicker_corner(found.frequency, found.density))
@@ -95,6 +101,12 @@ class Spectra(unittest.TestCase):
         found = jitter.spectrum("in", noise, table, 0.6, 0.6, jitter.HOLD_OHM)
         self.assertTrue(np.allclose(found.own, node))
         self.assertTrue(np.allclose(jitter.spectrum("n1", noise, table, 0.6, 0.6).own, held))
+
+    def test_pole_exactly_at_the_last_point(self):
+        frequency = np.array([1e6, 1e7, 1e8])
+        impedance = np.array([1e4, 0.9e4, 1e4 / math.sqrt(2)])
+        self.assertEqual(np.abs(impedance[-1]), np.abs(impedance[0]) / math.sqrt(2))
+        self.assertAlmostEqual(jitter.pole(frequency, impedance) / 1e8, 1, delta=1e-9)
 
     def test_impedance_that_never_falls_fails(self):
         noise, held = tables(pole_hz=1e13)
@@ -270,6 +282,17 @@ class AddedJitter(unittest.TestCase):
         delays = np.full(self.periods, 230 * PS)
         quiet = edges_of(twin_trace(delays))
         noisy = edges_of(twin_trace(delays, stop=60 * PERIOD))
+        with self.assertRaisesRegex(counters.MeasureError, "do not match"):
+            jitter.added_jitter(quiet, noisy, self.span())
+
+    def test_noisy_twin_that_ends_on_the_last_chosen_edge_fails(self):
+        # The quiet twin chooses pulses 5 to 104. The noisy twin stops 300 ps after pulse 104, past its
+        # edge and before pulse 105, which pairing needs.
+        delays = np.full(self.periods, 230 * PS)
+        quiet = edges_of(twin_trace(delays))
+        noisy = edges_of(twin_trace(delays, stop=104 * PERIOD + 300 * PS))
+        self.assertEqual(noisy[0].size, 105)
+        self.assertEqual(noisy[1].size, 105)
         with self.assertRaisesRegex(counters.MeasureError, "do not match"):
             jitter.added_jitter(quiet, noisy, self.span())
 

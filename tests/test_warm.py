@@ -1,5 +1,6 @@
 import re
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -159,6 +160,11 @@ class Settle(unittest.TestCase):
         with self.assertRaisesRegex(counters.MeasureError, "too short"):
             warm.settle(time, vauto, counters.Window(0.0, 3 * PERIOD), self.found(90 * NS))
 
+    def test_four_periods_are_enough(self):
+        time, vauto, _ = self.exponential(0.0, 90 * NS, periods=8)
+        found = warm.settle(time, vauto, counters.Window(0.0, 4 * PERIOD), self.found(90 * NS))
+        self.assertAlmostEqual(found.vauto, 0.56, delta=1e-6)
+
 
 class NextPreset(unittest.TestCase):
     """A loop ending at 0.565 V whose release lifts vauto by 1.3 mV, seen 20 ns later at a decay of 0.8."""
@@ -201,6 +207,16 @@ class HeldPoint(unittest.TestCase):
         with self.assertRaises(counters.MeasureError):
             warm.held_point(held_trace(periods, 2.1e-7), 0.55, 1.2)
 
+    def test_current_that_steps_inside_the_window_is_time_weighted(self):
+        # The window opens midway between the pulses of periods 15 and 16, and the current falls to zero
+        # over the 5 ps sample that ends half a period later.
+        trace = held_trace(warm.HELD_SETTLE_PERIODS + warm.HELD_PERIODS + 1, 1e-6)
+        opens = 10 * PS + (warm.HELD_SETTLE_PERIODS - 0.5) * PERIOD
+        trace["i(vhold)"] = np.where(trace["time"] < opens + PERIOD / 2, 1e-6, 0.0)
+        found = warm.held_point(trace, 0.55, 1.2)
+        expected = 1e-6 * (PERIOD / 2 - 2.5 * PS) / (warm.HELD_PERIODS * PERIOD)
+        self.assertAlmostEqual(found.current, expected, delta=1e-12)
+
     def test_unlocked_ring_leaves_the_delay_out(self):
         trace = held_trace(warm.HELD_SETTLE_PERIODS + warm.HELD_PERIODS + 1, -1e-7)
         trace["v(out)"] = np.zeros(trace["time"].size)
@@ -213,6 +229,26 @@ class Decks(unittest.TestCase):
         self.assertIn("Vhold xdut.vauto 0 0.563400", text)
         self.assertNotIn(".ic", text)
         self.assertIsNone(SEED.search(text))
+
+    def test_held_deck_stops_after_its_window_and_saves_its_vectors(self):
+        saved = ("wrdata held.txt v(shape) v(out) i(vhold) v(xdut.nbias) v(xdut.pbias) v(xdut.tail) v(in) "
+                 "v(xdut.n1) v(xdut.reset) v(xdut.out_b)")
+        cases = {((), 1): 60 + 10 + 1, (BIAS, 1): 16 + 10 + 1, ((), 2): 120 + 10 + 1, (BIAS, 2): 32 + 10 + 1}
+        for (bias, stretch), periods in cases.items():
+            text = warm.held_deck("h", "c", 1.2, 13, 10, 0.5634, "test", stretch, bias)
+            with self.subTest(bias=bool(bias), stretch=stretch):
+                self.assertIn(f"tran 10p {periods * PERIOD * 1e9:g}n\n", text)
+                self.assertIn(saved + "\n", text)
+
+    def test_free_deck_stops_where_asked_and_saves_its_vectors(self):
+        text = warm.free_deck("free", "h", "c", 1.2, 13, 10, 0.52, 45.5 * NS, "test")
+        self.assertIn("tran 10p 45.5n\n", text)
+        self.assertIn("wrdata free.txt v(shape) v(in) v(out) v(xdut.vauto) i(vdd)\n", text)
+        names = ["time", "v(shape)", "v(out)"]
+        text = warm.free_deck("free", "h", "c", 1.2, 13, 10, 0.52, 45.5 * NS, "test", names=names, trace="step.txt",
+                              step_s=2 * PS)
+        self.assertIn("tran 2p 45.5n\n", text)
+        self.assertIn("wrdata step.txt v(shape) v(out)\n", text)
 
     def test_capacitance_deck_opens_the_loop(self):
         text = warm.capacitance_deck("header.spice", "cells.spice", 1.2, 13, 0.5634, "test")
@@ -240,6 +276,89 @@ class Decks(unittest.TestCase):
     def test_supply_replaces_the_constant(self):
         text = warm.free_deck("free", "h", "c", 1.2, 13, 10, 0.52, 40 * NS, "test", supply="PWL(0 1.2 50n 1.21)")
         self.assertIn("Vdd vdd 0 PWL(0 1.2 50n 1.21)", text)
+
+
+class Held(unittest.TestCase):
+    """Warm.held over a fake single run that locks or not as told."""
+
+    def runs(self, outcomes):
+        runs = warm.Warm(mock.Mock(vdd=1.2, code=13, corner="tt"), "test")
+        calls = []
+
+        def held_once(name, charge_fc, vauto, bias):
+            calls.append((name, bias))
+            locked = outcomes[len(calls) - 1]
+            return warm.Point(vauto, 1e-7, 230 * PS if locked else None, (0.5 + len(calls) / 100,) * 7)
+
+        runs.held_once = held_once
+        return runs, calls
+
+    def test_first_run_waits_long_and_keeps_its_bias(self):
+        runs, calls = self.runs([True, True])
+        first = runs.held("step_held1", 10, 0.55)
+        self.assertEqual(calls, [("step_held1", ())])
+        self.assertEqual(runs.bias, first.bias)
+        runs.held("step_held2", 10, 0.58)
+        self.assertEqual(calls[1], ("step_held2", first.bias))
+
+    def test_unlocked_run_from_a_bias_is_run_again_without_it(self):
+        runs, calls = self.runs([True, False, True])
+        runs.held("step_held1", 10, 0.55)
+        bias = runs.bias
+        found = runs.held("step_held2", 10, 0.58)
+        self.assertEqual(calls[1:], [("step_held2", bias), ("step_held2_longer", ())])
+        self.assertEqual(found.delay_s, 230 * PS)
+        self.assertEqual(runs.bias, found.bias)
+
+    def test_unlocked_first_run_is_not_repeated_and_keeps_no_bias(self):
+        runs, calls = self.runs([False, False])
+        found = runs.held("step_held1", 10, 0.55)
+        self.assertEqual(len(calls), 1)
+        self.assertIsNone(found.delay_s)
+        self.assertEqual(runs.bias, ())
+
+    def test_run_that_stays_unlocked_keeps_the_old_bias(self):
+        runs, calls = self.runs([True, False, False])
+        runs.held("step_held1", 10, 0.55)
+        bias = runs.bias
+        self.assertIsNone(runs.held("step_held2", 10, 0.58).delay_s)
+        self.assertEqual(len(calls), 3)
+        self.assertEqual(runs.bias, bias)
+
+
+class SettleBound(unittest.TestCase):
+    """Warm.settled_free against the bound on the delay still to settle, with the settling given."""
+
+    found = warm.Balance(0.56, 14e-6, 0.12 * PS / 1e-3, 1.2e-12)
+
+    def presets(self, lefts_s):
+        runs = warm.Warm(mock.Mock(vdd=1.2, code=13, corner="tt"), "test")
+        presets = []
+
+        def free(name, title, charge_fc, preset, stop_s, *options):
+            presets.append(preset)
+            trace = held_trace(20, 0.0)
+            trace["v(xdut.vauto)"] = np.full(trace["time"].size, preset)
+            return trace
+
+        def settle(time, vauto, span, found):
+            left = lefts_s[len(presets) - 1]
+            return warm.Settle(0.56, 0.0, left / found.sensitivity, left)
+
+        runs.free = free
+        with mock.patch.object(warm, "settle", settle):
+            runs.settled_free("step", "test", 10, self.found, 20 * PERIOD, 5 * PERIOD, 10)
+        return presets
+
+    def test_delay_exactly_at_the_bound_ends_after_one_run(self):
+        for left in (warm.SETTLE_LIMIT_S, -warm.SETTLE_LIMIT_S):
+            with self.subTest(left=left):
+                self.assertEqual(len(self.presets([left, 0.0])), 1)
+
+    def test_delay_just_past_the_bound_runs_again(self):
+        for left in (0.51 * PS, -0.51 * PS):
+            with self.subTest(left=left):
+                self.assertEqual(len(self.presets([left, 0.0])), 2)
 
 
 if __name__ == "__main__":
