@@ -1,7 +1,11 @@
 import math
+import re
+import tomllib
 import unittest
+from pathlib import Path
 
 import numpy as np
+import scipy
 import sympy as sp
 from scipy.optimize import brentq
 
@@ -118,6 +122,42 @@ class FastPaths(unittest.TestCase):
                                           (lambda t: 4e-5 * t + model.pulse_charge_at(t, 5e-15) - 3e-15,
                                            0.0, model.PERIOD_S, 1e-16)):
             self.assertEqual(model.root(function, low, high, xtol), brentq(function, low, high, xtol=xtol))
+
+    def test_root_against_brentq_over_drawn_functions(self):
+        # Cubics, exponentials, a kink and a flat top, each on a bracket drawn with a fixed seed; every
+        # root must match brentq's bit for bit, whichever end comes first.
+        generator = np.random.default_rng(20)
+        shapes = (lambda a, b: lambda t: (t - a) * ((t - b) ** 2 + 0.1),
+                  lambda a, b: lambda t: math.exp(b * t) - math.exp(b * a),
+                  lambda a, b: lambda t: max(t - a, 0.0) * 1e3 - abs(b) * 1e-3,
+                  lambda a, b: lambda t: math.tanh(50 * (t - a)) * abs(b) + 1e-9 * t)
+        compared = 0
+        for shape in shapes:
+            for _ in range(40):
+                a, b = generator.uniform(-1, 1, 2)
+                low, high = a - generator.uniform(0.01, 3), a + generator.uniform(0.01, 3)
+                function = shape(a, b)
+                if (function(low) < 0) == (function(high) < 0):
+                    continue
+                for xtol in (1e-16, 1e-12, 1e-7, 1e-3):
+                    for ends in ((low, high), (high, low)):
+                        self.assertEqual(model.root(function, *ends, xtol), brentq(function, *ends, xtol=xtol),
+                                         (shape, a, b, ends, xtol))
+                        compared += 1
+        self.assertGreater(compared, 800)
+
+    def test_installed_scipy_lies_inside_the_tested_releases(self):
+        # root calls scipy's private C loop, so a scipy installed past pip's check must still be one we ran
+        project = tomllib.loads((Path(__file__).resolve().parent.parent / "pyproject.toml").read_text())
+        bound = next(item for item in project["project"]["dependencies"] if item.startswith("scipy"))
+        self.assertEqual(bound, "scipy>=1.11.1,<1.18")
+        release = tuple(int(part) for part in re.match(r"(\d+)\.(\d+)\.(\d+)", scipy.__version__).groups())
+        self.assertGreaterEqual(release, (1, 11, 1))
+        self.assertLess(release, (1, 18, 0))
+
+    def test_root_at_an_end(self):
+        self.assertEqual(model.root(lambda t: t - 0.25, 0.25, 1.0, 1e-12), 0.25)
+        self.assertEqual(model.root(lambda t: t - 0.25, -1.0, 0.25, 1e-12), 0.25)
 
     def test_root_without_a_sign_change_fails(self):
         with self.assertRaisesRegex(ValueError, "different signs"):

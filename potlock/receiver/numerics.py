@@ -19,6 +19,9 @@ def exponential(x):
 # scipy's brentq spends more in its wrapper, which tests every value for NaN with numpy, than in its loop,
 # and numpy's interp more in its set-up than in its arithmetic. So root calls brentq's C loop directly,
 # and interpolate repeats interp's arithmetic step for step; both return the same bits as the originals.
+# The C loop's name is private, so pyproject.toml admits only the scipy releases that the model's tests
+# and a fresh sizing have been run against. The public brentq made the sizing a third slower, and Brent's
+# method in plain Python 60 % slower.
 
 BRENT_RTOL = 4 * np.finfo(float).eps
 BRENT_ITERATIONS = 100
