@@ -40,7 +40,7 @@ def capacitance(text, where):
         raise WiringError(f"{where}: capacitance {text!r} is not a number")
     value = float(match.group()) * SCALE[suffix[:1]]
     if not math.isfinite(value) or value < 0:
-        raise WiringError(f"{where}: capacitance {text!r} is not a finite positive value")
+        raise WiringError(f"{where}: capacitance {text!r} is negative or not finite")
     return value
 
 

@@ -130,6 +130,11 @@ class Measures(unittest.TestCase):
             with self.subTest(edges=edges):
                 self.assertIn("not locked", delay.judge(counters.Count(64, edges, (225 * PS,) * 10), settle))
 
+    def test_unlocked_message_gives_both_counts(self):
+        settle = warm.Settle(0.55, 0.0, 0.0, 0.0)
+        self.assertEqual(delay.judge(counters.Count(64, 63, (225 * PS,) * 10), settle),
+                         "not locked: 64 pulses and 63 edges in the window")
+
     def test_count_window_lies_inside_the_run(self):
         for stretch in (1, 3):
             with self.subTest(stretch=stretch):
@@ -244,6 +249,12 @@ class Command(unittest.TestCase):
                 status, out, _ = self.run_main(argv=argv)
                 self.assertEqual(status, 1)
                 self.assertNotIn("pulse_to_edge_ps", out)
+
+    def test_design_time_options_without_a_corner_say_so(self):
+        for argv in (["--folder", "somewhere"], ["--header", "header.spice"]):
+            with self.subTest(argv=argv):
+                _, _, err = self.run_main(argv=argv)
+                self.assertEqual(err, "delay: --folder and --header need --corner\n")
 
 
 if __name__ == "__main__":

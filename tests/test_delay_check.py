@@ -5,6 +5,7 @@ from io import StringIO
 from pathlib import Path
 from unittest import mock
 
+from potlock import codes, spice
 from potlock.benches import delay, delay_check
 
 PS = 1e-12
@@ -52,6 +53,19 @@ class Recorded(unittest.TestCase):
             with self.subTest(files=files), tempfile.TemporaryDirectory() as folder:
                 with self.assertRaisesRegex(delay_check.CheckError, "no"):
                     delay_check.sample_bench(sample_folder(folder, files=files), Path(folder) / "run")
+
+    def test_complete_folder_gives_the_sample_bench(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sample = sample_folder(folder)
+            bench = delay_check.sample_bench(sample, sample / "run")
+            self.assertEqual((bench.corner, bench.code), ("tt", codes.load()["tt"]["code"]))
+            self.assertEqual(bench.vdd, spice.corners()["tt"]["vdd"])
+            self.assertEqual(bench.netlist, (sample / "cells.spice").resolve())
+            self.assertEqual(bench.header, (sample / "header.spice").resolve())
+            self.assertEqual(bench.folder, (sample / "run").resolve())
+
+            # the sample's own header carries its seed, so the bench writes none of its own
+            self.assertEqual(bench.files, {})
 
 
 class Command(unittest.TestCase):

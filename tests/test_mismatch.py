@@ -76,6 +76,16 @@ class Netlist(unittest.TestCase):
                                  "X44": "DAC unit source, code0", "X45": "DAC unit source, no switch",
                                  "X43": "dummy"})
 
+    def test_dummy_with_its_drain_on_in_stays_a_dummy(self):
+        text = ("X82 mid vauto in vdd sg13_lv_pmos w=2u l=0.13u\n"
+                "X50 in vss vss vss sg13_lv_nmos w=0.3u l=0.3u\n")
+        with tempfile.TemporaryDirectory() as folder:
+            devices = mismatch.read_devices(written(folder, "front.spice", text))
+        named = mismatch.roles(devices)
+        self.assertEqual(named, {"X82": "precharge source", "X50": "dummy"})
+        found = {(device.name, parameter) for device, parameter in mismatch.shifts(devices, named, 13)}
+        self.assertEqual({parameter for name, parameter in found if name == "X50"}, {"delvto", "factuo"})
+
 
 class Shifts(unittest.TestCase):
     def test_dac_devices_conduct_only_when_their_bit_is_on(self):

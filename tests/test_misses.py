@@ -44,8 +44,19 @@ class BadLists(unittest.TestCase):
             misses.load("no/such/misses.toml")
 
     def test_not_toml(self):
-        with self.assertRaises(misses.MissListError):
+        with self.assertRaises(misses.MissListError) as caught:
             self.load("[[miss]\ncheck =")
+        self.assertRegex(str(caught.exception), r"misses\.toml is not TOML: ")
+
+    def test_entry_that_is_not_a_table(self):
+        with self.assertRaises(misses.MissListError) as caught:
+            self.load("miss = [1]\n")
+        self.assertRegex(str(caught.exception), r"misses\.toml: miss 0 is not a table$")
+
+    def test_miss_that_is_not_a_list(self):
+        with self.assertRaises(misses.MissListError) as caught:
+            self.load("miss = 1\n")
+        self.assertRegex(str(caught.exception), r"misses\.toml: 'miss' must be a list of tables$")
 
     def test_entry_without_a_reason(self):
         with self.assertRaises(misses.MissListError):

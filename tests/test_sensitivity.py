@@ -1,13 +1,20 @@
 import json
 import math
+import subprocess
+import sys
 import tempfile
 import unittest
+from contextlib import redirect_stdout
+from io import StringIO
 from pathlib import Path
 
 from potlock import design, devices, model, sensitivity, wiring
 
+ROOT = Path(__file__).resolve().parent.parent
 VIEW = design.load()
 TABLE = devices.load()
+ROWS = (sensitivity.Row("DAC reference diode", "threshold", 0.013, -3.0),
+        sensitivity.Row("INV1 NMOS", "factor", 0.0125, 4.0))
 
 
 class Sigmas(unittest.TestCase):
@@ -76,8 +83,10 @@ class Study(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "mismatch.json"
             path.write_text(json.dumps({"code": 13, "about": "x"}))
-            with self.assertRaises(sensitivity.SensitivityError):
+            with self.assertRaises(sensitivity.SensitivityError) as caught:
                 sensitivity.study_sigma(path)
+        self.assertEqual(str(caught.exception), f"the mismatch study {path} has no readable rss_sigma_ps, code and "
+                         "about")
 
     def test_committed_study(self):
         sigma, code, about = sensitivity.study_sigma()
@@ -103,6 +112,44 @@ class Prediction(unittest.TestCase):
         base = sensitivity.delay(VIEW, TABLE, "tt", code, nets)
         lower = sensitivity.delay(VIEW, TABLE, "tt", code, nets, {("bias", "ndiode"): (-0.003, 1.0)})
         self.assertGreater(lower, base)
+
+
+class Report(unittest.TestCase):
+    def test_sigma_is_the_root_sum_of_squares(self):
+        self.assertAlmostEqual(sensitivity.Prediction(13, 212.5, ROWS).sigma_ps, 5.0, places=12)
+
+    def test_table_largest_share_first_in_either_order(self):
+        expected = ["spread: tt at code 11, the model's delay from the pulse to reset 212.50 ps",
+                    "spread: the model finds no lock at the committed code 13, so it is taken at code 11, the "
+                    "nearest code where it locks",
+                    "device                 parameter       sigma  ps/sigma   share",
+                    "INV1 NMOS              factor        1.250 %    +4.000   64.0%",
+                    "DAC reference diode    threshold    13.00 mV    -3.000   36.0%",
+                    "spread: predicted sigma 5.000 ps; INV3 and INV4 are not in the model"]
+        for rows in (ROWS, ROWS[::-1]):
+            with self.subTest(first=rows[0].label):
+                self.assertEqual(sensitivity.report(sensitivity.Prediction(11, 212.5, rows), 13), expected)
+
+    def test_no_note_at_the_committed_code(self):
+        lines = sensitivity.report(sensitivity.Prediction(13, 212.5, ROWS), 13)
+        self.assertFalse(any("no lock" in line for line in lines))
+
+
+class Command(unittest.TestCase):
+    def test_help_names_both_comparisons(self):
+        out = StringIO()
+        with redirect_stdout(out), self.assertRaises(SystemExit):
+            sensitivity.main(["--help"])
+        self.assertIn("Predict the delay's sigma under mismatch at tt and compare it with the mismatch study and the "
+                      "Monte Carlo.", " ".join(out.getvalue().split()))
+
+    def test_missing_study_fails_as_make_runs_it(self):
+        result = subprocess.run([sys.executable, "-m", "potlock", "spread", "--study", "no/such/mismatch.json"],
+                                cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stderr, "potlock spread: cannot read the mismatch study no/such/mismatch.json: No such "
+                         "file or directory\n")
+        self.assertEqual(result.stdout, "")
 
 
 if __name__ == "__main__":

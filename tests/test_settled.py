@@ -105,6 +105,14 @@ class Settling(unittest.TestCase):
                 self.assertAlmostEqual(delay_s, 101 * PERIOD_S + PEAK_S, delta=1e-15)
                 self.assertLess(vauto_s, 80e-9)
 
+    def test_last_period_without_an_edge_fails(self):
+        found = trace()
+        found["v(out)"][found["time"] > 238 * PERIOD_S] = 0
+        with self.assertRaises(SettledError) as caught:
+            settling(found)
+        self.assertEqual(str(caught.exception), "the last period, from 119.01 ns, does not have exactly one edge, so "
+                         "its pulse-to-edge delay is not settled and the run ends before it settles")
+
     def test_missing_vector_fails(self):
         found = trace()
         del found["v(xdut.vauto)"]

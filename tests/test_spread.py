@@ -52,6 +52,11 @@ class Spread(unittest.TestCase):
         values = [3.0, -7.5, 1.25, 12.0]
         self.assertEqual(spread.spread(values), spread.spread(values[::-1]))
 
+    def test_two_samples_give_a_sigma(self):
+        found = spread.spread([1.0, 3.0])
+        self.assertAlmostEqual(found.mean, 2.0)
+        self.assertAlmostEqual(found.sigma, 2 ** 0.5)
+
     def test_one_sample_gives_no_sigma(self):
         with self.assertRaises(spread.SpreadError):
             spread.spread([1.0])

@@ -1,6 +1,8 @@
 import json
 import tempfile
 import unittest
+from contextlib import redirect_stderr
+from io import StringIO
 from pathlib import Path
 
 from potlock import codes, design, devices, model, startup, wiring
@@ -66,6 +68,17 @@ class Command(unittest.TestCase):
                 entry["settled"].pop("settle_vauto_ns", None)
             path.write_text(json.dumps(data))
             self.assertEqual(startup.main(["--codes", str(path)]), 1)
+
+    def test_codes_without_a_corner_name_it(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "codes.json"
+            data = json.loads(codes.CODES.read_text())
+            del data["corners"]["tt"]
+            path.write_text(json.dumps(data))
+            error = StringIO()
+            with redirect_stderr(error):
+                self.assertEqual(startup.main(["--codes", str(path)]), 1)
+        self.assertEqual(error.getvalue(), "potlock.startup: the committed codes have no corner tt\n")
 
     def test_missing_wiring_view_fails(self):
         self.assertEqual(startup.main(["--wiring", "no/such/wiring.json"]), 1)

@@ -61,6 +61,16 @@ class Extraction(unittest.TestCase):
             self.read(NETLIST.replace("40e-15", "4O.0e-15"))
         self.assertIn("not a number", str(caught.exception))
 
+    def test_negative_or_infinite_value(self):
+        for value in ("-0.5f", "1e400"):
+            with self.subTest(value=value):
+                with self.assertRaises(wiring.WiringError) as caught:
+                    self.read(NETLIST.replace("40e-15", value))
+                self.assertIn(f"capacitance '{value}' is negative or not finite", str(caught.exception))
+
+    def test_zero_value_counts_nothing(self):
+        self.assertEqual(self.read(NETLIST.replace("40e-15", "0"))["tail"], 0.0)
+
     def test_capacitor_without_value(self):
         with self.assertRaises(wiring.WiringError) as caught:
             self.read(NETLIST.replace("C2 tail vss 40e-15", "C2 tail vss"))
