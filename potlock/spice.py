@@ -63,6 +63,12 @@ def corners(limits=LIMITS):
     return found
 
 
+def cpu_seconds():
+    """CPU time of this process and of the ngspice runs it has waited for, s."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def header(corner):
     library, _ = kit()
     return "\n".join([f".lib {library} {corner['section']}", f".temp {corner['temp']:g}",

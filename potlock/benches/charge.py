@@ -163,7 +163,7 @@ def main(argv=None, environment=None):
     arguments = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
 
-    start = time.monotonic()
+    start, cpu = time.monotonic(), spice.cpu_seconds()
     try:
         if arguments.stretch < 1:
             raise ChargeError(f"--stretch is {arguments.stretch}, and it must be 1 or more")
@@ -192,7 +192,8 @@ def main(argv=None, environment=None):
         print(f"settle_left_ps = {max(lefts) * 1e12:.4g}")
     if steps[-1].locked:
         print(f"charge: every step down to the floor of {steps[-1].charge_fc:g} fC held lock")
-    print(f"charge: corner {bench.corner}, {runs} runs, {time.monotonic() - start:.0f} s")
+    print(f"charge: corner {bench.corner}, {runs} runs, {time.monotonic() - start:.0f} s, "
+          f"{spice.cpu_seconds() - cpu:.0f} s of CPU")
     return 0
 
 

@@ -170,7 +170,7 @@ def main(argv=None, environment=None):
     arguments = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
 
-    start = time.monotonic()
+    start, cpu = time.monotonic(), spice.cpu_seconds()
     try:
         if arguments.stretch < 1:
             raise DelayError(f"--stretch is {arguments.stretch}, and it must be 1 or more")
@@ -193,7 +193,8 @@ def main(argv=None, environment=None):
         print(line)
     seed = environment.get("SIGNOFF_SEED") or "none, no mismatch"
     print(f"delay: corner {bench.corner}, seed {seed}, delay {sample.delay_s * 1e12:.2f} ps against the nominal "
-          f"{sample.nominal_s * 1e12:.2f} ps, {time.monotonic() - start:.0f} s")
+          f"{sample.nominal_s * 1e12:.2f} ps, {time.monotonic() - start:.0f} s, "
+          f"{spice.cpu_seconds() - cpu:.0f} s of CPU")
     return 0
 
 

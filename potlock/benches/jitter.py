@@ -757,11 +757,6 @@ def design_bench(arguments):
     return lock.at_corner(arguments.corner, arguments.folder or FOLDER / arguments.corner, arguments.netlist)
 
 
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
-
-
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Jitter bench: twin warm runs with and without noise.")
     parser.add_argument("--corner", help="run at design time at this corner, outside signoff")
@@ -774,7 +769,7 @@ def main(argv=None, environment=None):
     arguments = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
 
-    start, cpu = time.monotonic(), cpu_seconds()
+    start, cpu = time.monotonic(), spice.cpu_seconds()
     try:
         if arguments.corner:
             bench = design_bench(arguments)
@@ -795,7 +790,7 @@ def main(argv=None, environment=None):
         print(f"jitter: {error}", file=sys.stderr)
         return 1
 
-    spent = f"{time.monotonic() - start:.0f} s, {cpu_seconds() - cpu:.0f} s of CPU"
+    spent = f"{time.monotonic() - start:.0f} s, {spice.cpu_seconds() - cpu:.0f} s of CPU"
     if arguments.hand_check:
         ratio, passed = hand_check(jitter, hand)
         print(f"hand_jitter_ps = {hand * 1e12:.4g}")

@@ -304,7 +304,7 @@ def main(argv=None, environment=None):
     arguments = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
 
-    start = time.monotonic()
+    start, cpu = time.monotonic(), spice.cpu_seconds()
     try:
         if arguments.corner:
             bench, preset = from_arguments(arguments)
@@ -326,7 +326,8 @@ def main(argv=None, environment=None):
     for name in FIGURES:
         if name in found:
             print(figure_line(name, found[name]))
-    print(f"lock: corner {bench.corner}, Vm {trip_v * 1e3:.1f} mV from {source}, {time.monotonic() - start:.0f} s")
+    print(f"lock: corner {bench.corner}, Vm {trip_v * 1e3:.1f} mV from {source}, {time.monotonic() - start:.0f} s, "
+          f"{spice.cpu_seconds() - cpu:.0f} s of CPU")
     for name in FIGURES:
         if name in failed:
             print(f"lock: {name} cannot be measured: {failed[name]}", file=sys.stderr)
