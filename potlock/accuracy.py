@@ -168,8 +168,10 @@ def judge(rows, accepted, limit=LIMIT):
 
 
 class Runner:
-    def __init__(self, view_path=design.VIEW, folder=FOLDER, workers=None):
+    def __init__(self, view_path=design.VIEW, folder=FOLDER, workers=None, reuse=None):
         self.view = design.load(view_path)
+        self.reuse = None if reuse is None else Path(reuse)
+        self.reused = set()
         self.data = design.read(view_path)
         self.table = devices.load()
         self.corners = spice.corners()
@@ -195,7 +197,12 @@ class Runner:
         def one(job):
             name, deck, wanted = job
             folder = self.folder / name
-            output = spice.run(folder, "run", deck, cells)
+            output = None if self.reuse is None else spice.earlier(self.reuse / name, "run", deck, cells)
+            if output is None:
+                output = spice.run(folder, "run", deck, cells)
+            else:
+                folder = self.reuse / name
+                self.reused.add(name)
             return name, spice.measures(output, wanted, f"{folder}/run.out")
 
         # a dark run that the tool part made already serves the sweep too
@@ -473,11 +480,13 @@ def main(argv=None):
     parser.add_argument("--misses", default=str(misses.LIST))
     parser.add_argument("--folder", help=f"run folder, {FOLDER} or for the extracted part {EXTRACTED_FOLDER}")
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--reuse", help="take a run from this folder of an earlier call where its deck and cells are "
+                                        "the same")
     arguments = parser.parse_args(argv)
     folder = arguments.folder or (EXTRACTED_FOLDER if arguments.part == "extracted" else FOLDER)
     try:
         accepted = misses.load(arguments.misses)
-        runner = Runner(arguments.view, folder, arguments.workers)
+        runner = Runner(arguments.view, folder, arguments.workers, arguments.reuse)
         rows, notes = [], []
         if arguments.part in ("tool", "all"):
             rows, notes = runner.tool()
@@ -493,6 +502,9 @@ def main(argv=None):
         print(f"accuracy: {error}", file=sys.stderr)
         return 1
     print(report(rows, notes, found, unlisted, stale))
+    if runner.reuse is not None:
+        print(f"accuracy: {len(runner.reused)} of {len(runner.results)} runs taken from {runner.reuse}, "
+              "where their decks and cells are the same")
     return 1 if unlisted or stale else 0
 
 

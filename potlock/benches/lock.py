@@ -99,6 +99,7 @@ def deck(title, vdd, code, header, cells, charge_fc=CHARGE_FC, preset=0.0, trip=
         lines.append("Xtrip trip trip vdd 0 inverter")
     lines += [*extra,
               f".ic v(xdut.vauto)={preset:g}",
+              spice.save_line(NAMES + ["v(trip)"] if trip else NAMES),
               ".control",
               f"tran {step_s * 1e12:g}p {stop_s * 1e9:g}n"]
     if trip:

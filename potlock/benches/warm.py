@@ -13,9 +13,10 @@ STEP_S = 10e-12
 # A held stretch: the ring locks within four periods, but once the units and the pump switch, the
 # mean of nbias falls by about 14 mV (design review T5) and the mean of the DAC's tail rises by
 # about 130 mV from its operating point, with time constants of 6 ns to 8 ns, and the pump's
-# current follows them. The first held run of a bench waits for that and measures the mean of every
-# node that sets the cycle; every later run starts them there with .ic, which leaves a tenth of
-# the drift, so that it can measure sooner.
+# current follows them. A held run from the DC operating point waits 60 periods for that. A bench's
+# first held run starts every node that sets the cycle with .ic where design/codes.json records
+# the corner's held bias, and every later run where the run before measured them, so that each
+# can measure after 16 periods (doc/budget.rst, "Run lengths").
 HELD_SETTLE_PERIODS = 16
 FIRST_SETTLE_PERIODS = 60
 HELD_PERIODS = 10
@@ -95,6 +96,20 @@ def settled_vauto(corner, path=codes.CODES):
     return settled_point(corner, path)["vauto"]
 
 
+def settled_bias(corner, path=codes.CODES):
+    """Where the first held run of a warm bench starts its bias nodes, in the order of BIAS_NODES."""
+    try:
+        entry = codes.held_bias(path).get(corner)
+    except codes.CodesError as error:
+        raise WarmError(str(error)) from None
+    if entry is None:
+        raise WarmError(f"{path} has no held bias for {corner}; run python -m potlock.benches.settled --held-bias")
+    missing = [node for node in BIAS_NODES if node not in entry["nodes"]]
+    if missing:
+        raise WarmError(f"{path}: the held bias of {corner} lacks {', '.join(missing)}")
+    return tuple(float(entry["nodes"][node]) for node in BIAS_NODES)
+
+
 # decks
 
 def circuit(header, netlist, vdd, code, charge_fc, supply=None):
@@ -147,6 +162,7 @@ def held_deck(header, netlist, vdd, code, charge_fc, vauto, writer, stretch=1, b
                       *circuit(header, netlist, vdd, code, charge_fc),
                       f"Vhold xdut.vauto 0 {vauto:.6f}",
                       *bias_start(bias),
+                      spice.save_line(HELD_NAMES),
                       ".control",
                       f"tran {STEP_S * 1e12:g}p {stop_s * 1e9:g}n",
                       "set wr_vecnames",
@@ -170,6 +186,7 @@ def free_deck(title, header, netlist, vdd, code, charge_fc, preset, stop_s, writ
                       ".model switch sw vt=0.5 vh=0.1 ron=1 roff=1e13",
                       *bias_start(bias),
                       *extra,
+                      spice.save_line(names),
                       ".control",
                       f"tran {step_s * 1e12:g}p {stop_s * 1e9:g}n",
                       "set wr_vecnames",
@@ -321,12 +338,12 @@ def settle(time, vauto, span, found):
 class Warm:
     """Held and free runs of one corner's bench, each in its own folder under the bench's."""
 
-    def __init__(self, bench, writer, stretch=1):
+    def __init__(self, bench, writer, stretch=1, bias=()):
         self.bench = bench
         self.writer = writer
         self.stretch = stretch
         self.runs = 0
-        self.bias = ()
+        self.bias = tuple(bias)
 
     def held(self, name, charge_fc, vauto):
         """One held run; where the ring has not locked by its window, one more that waits as long as the first."""
