@@ -68,11 +68,15 @@ signoff: build
 	$(PYTHON) -m potlock.accuracy --part benches --results $(SPEC) --folder build/accuracy_benches
 	$(PYTHON) -m potlock optical --responsivity $(RESPONSIVITY) --folder $(SPEC)/charge
 
-# two checks at a time, since the jitter hand check and the antenna run keep one core each
+# The unit tests and the checks share two cores, the longest first, each target's output kept together.
+# The unit tests' own time is the machine's yardstick (doc/budget.rst).
 test: build
+	$(MAKE) -j2 --output-sync=target unit jitter-hand-check accuracy pump-check guard-ring-check antenna \
+		accuracy-extracted band-check wiring-check settling-check
+
+.PHONY: unit
+unit: setup
 	$(PYTHON) -m unittest discover -s tests -t .
-	$(MAKE) -j2 accuracy accuracy-extracted pump-check guard-ring-check antenna band-check jitter-hand-check \
-		wiring-check settling-check
 
 # the equation model against ngspice runs of the schematic
 .PHONY: accuracy
@@ -109,10 +113,11 @@ build/extracted/clock_receiver.spice: $(GDS) $(SPICE)
 	signoff extract signoff/clock_receiver.toml clock_receiver
 
 # the dark ring at every corner's committed code and settled vauto on the extracted macro, held to the
-# 1.6 GHz to 2.0 GHz band
+# 1.6 GHz to 2.0 GHz band; make accuracy-extracted has run the same rings, and their runs are taken
 .PHONY: band-check
-band-check: build build/extracted/clock_receiver.spice
-	$(PYTHON) -m potlock.benches.free_running --every-corner --netlist build/extracted/clock_receiver.spice --folder build/band
+band-check: build build/extracted/clock_receiver.spice accuracy-extracted
+	$(PYTHON) -m potlock.benches.free_running --every-corner --netlist build/extracted/clock_receiver.spice \
+		--folder build/band --reuse build/accuracy_extracted
 	$(PYTHON) -m potlock.benches.held band build/band
 
 # the committed wiring view against a fresh extraction, more than 10 % or 1 fF off on any timing net failing

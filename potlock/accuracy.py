@@ -107,6 +107,11 @@ meas tran dark_slope find slope at=cross
 """
 
 
+def dark_tag(name, code, vauto, step_ps, prefix=""):
+    """The folder of a dark run."""
+    return f"{prefix}dark_{name}_code{code}_vauto{vauto:.4f}_step{step_ps:g}p"
+
+
 def lit_deck(corner, code, vauto, charge=model.CHARGE_C, stop_ns=LIT_STOP_NS, window_ns=LIT_WINDOW_NS,
              counted=PULSES_COUNTED):
     vdd = corner["vdd"]
@@ -212,9 +217,8 @@ class Runner:
         return {job[0]: self.results[job[0]] for job in jobs}
 
     def dark_job(self, name, code, vauto, step_ps=TOOL_STEP_PS, prefix=""):
-        tag = f"{prefix}dark_{name}_code{code}_vauto{vauto:.4f}_step{step_ps:g}p"
-        return tag, dark_deck(self.corners[name], code, vauto, step_ps), ("first", "last", "trip_v", "cross",
-                                                                         "dark_slope")
+        return dark_tag(name, code, vauto, step_ps, prefix), dark_deck(self.corners[name], code, vauto, step_ps), \
+            ("first", "last", "trip_v", "cross", "dark_slope")
 
     def tool(self):
         """Dark frequency, dark and lit slopes and both margins at the tool-accuracy corners."""

@@ -5,15 +5,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import accuracy, codes, model, spice
+from .. import accuracy, codes, design, model, spice
 from . import lock
 
 BAND_GHZ = spice.HELD_LIMITS["band"][1:3]
 
 # edges counted on reset; the first ones are left out while the ring starts from in = 0 V
-FIRST_EDGE = 5
-LAST_EDGE = 25
-STOP_NS = 30
+FIRST_EDGE = accuracy.DARK_FIRST_EDGE
+LAST_EDGE = accuracy.DARK_LAST_EDGE
+STOP_NS = accuracy.DARK_STOP_NS
 
 
 class BenchError(RuntimeError):
@@ -73,13 +73,36 @@ def run(name, netlist, folder, code=None, vauto=None):
     return frequency(output)
 
 
-def every_corner(netlist, folder, jobs):
-    """Each corner at its committed code and vauto, with its figure written where held.py reads it."""
+def earlier(name, netlist, folder):
+    """The frequency of the dark run at the corner's committed code and settled vauto that make
+    accuracy-extracted left in folder, or None where it left none with the same deck and cells.
+
+    Its deck carries an idle inverter for the trip point, which leaves the ring's edges the same to the
+    last printed digit (doc/budget.rst, "Work done twice").
+    """
+    code, vauto = setting(name)
+    step_ps = accuracy.EXTRACTED_DARK_STEP_PS
+    try:
+        cells = accuracy.extracted_cells(netlist, design.load(design.VIEW))
+    except (accuracy.AccuracyError, design.DesignError) as error:
+        raise BenchError(str(error)) from None
+    output = spice.earlier(Path(folder) / accuracy.dark_tag(name, code, vauto, step_ps, "extracted_"), "run",
+                           accuracy.dark_deck(spice.corners()[name], code, vauto, step_ps), {"cells.spice": cells})
+    return None if output is None else frequency(output)
+
+
+def every_corner(netlist, folder, jobs, reuse=None):
+    """Each corner at its committed code and vauto, with its figure written where held.py reads it, and
+    whether it was taken from an earlier run in reuse."""
 
     def one(name):
-        value = run(name, netlist, Path(folder) / name)
+        value = None if reuse is None else earlier(name, netlist, reuse)
+        taken = value is not None
+        if not taken:
+            value = run(name, netlist, Path(folder) / name)
+        (Path(folder) / name).mkdir(parents=True, exist_ok=True)
         (Path(folder) / name / "command.log").write_text(f"frequency_ghz = {value:.4f}\n")
-        return name, value
+        return name, (value, taken)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(pool.map(one, spice.corners()))
@@ -95,14 +118,19 @@ def main(argv=None):
     parser.add_argument("--netlist", default="build/extracted/clock_receiver.spice")
     parser.add_argument("--folder", help="run folder")
     parser.add_argument("--jobs", type=int, default=2, help="runs at once with --every-corner, one thread each")
+    parser.add_argument("--reuse", help="with --every-corner, take the dark runs that make accuracy-extracted left "
+                                        "in this folder where their decks and cells are the same")
     arguments = parser.parse_args(argv)
     if arguments.every_corner == bool(arguments.corner):
         parser.error("give either --corner or --every-corner")
+    if arguments.reuse and not arguments.every_corner:
+        parser.error("--reuse needs --every-corner")
     try:
         if arguments.every_corner:
-            for name, value in every_corner(arguments.netlist, arguments.folder or "build/band",
-                                            arguments.jobs).items():
-                print(f"{name:9s} frequency_ghz = {value:.4f}")
+            found = every_corner(arguments.netlist, arguments.folder or "build/band", arguments.jobs, arguments.reuse)
+            for name, (value, taken) in found.items():
+                source = f", from {arguments.reuse}" if taken else ""
+                print(f"{name:9s} frequency_ghz = {value:.4f}{source}")
             return 0
         value = run(arguments.corner, arguments.netlist,
                     arguments.folder or f"build/benches/free_running/{arguments.corner}",
