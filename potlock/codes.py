@@ -51,8 +51,6 @@ def load(path=CODES):
             raise CodesError(f"{path}: corner {name} does not name the run that chose it")
         if "settled" in entry:
             check_settled(entry["settled"], f"{path}: corner {name}")
-        if "held_bias" in entry:
-            check_held_bias(entry["held_bias"], f"{path}: corner {name}")
     return corners
 
 
@@ -66,26 +64,6 @@ def check_settled(entry, where):
         raise CodesError(f"{where} has settled delay {delay!r} ps")
     if not isinstance(entry.get("run"), str) or not entry["run"]:
         raise CodesError(f"{where} does not name the run that settled it")
-
-
-def check_held_bias(entry, where):
-    if not isinstance(entry, dict):
-        raise CodesError(f"{where} has a held bias that is not a table")
-    vauto, nodes = entry.get("vauto"), entry.get("nodes")
-    if isinstance(vauto, bool) or not isinstance(vauto, (int, float)) or not 0 < vauto < 1.5:
-        raise CodesError(f"{where} has a held bias at vauto {vauto!r}")
-    if not isinstance(nodes, dict) or not nodes:
-        raise CodesError(f"{where} has a held bias without its nodes")
-    for node, value in nodes.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not -0.5 < value < 2.0:
-            raise CodesError(f"{where} has a held bias of {value!r} V on {node}")
-    if not isinstance(entry.get("run"), str) or not entry["run"]:
-        raise CodesError(f"{where} does not name the run that gave its held bias")
-
-
-def held_bias(path=CODES):
-    """The bias nodes' means of a held run near each corner's settled vauto, for the corners that have one."""
-    return {name: entry["held_bias"] for name, entry in load(path).items() if "held_bias" in entry}
 
 
 def settled(path=CODES):

@@ -202,8 +202,7 @@ class FakeWarm:
         self.runs = 0
         self.offsets = []
 
-    def __call__(self, bench, writer, stretch=1, bias=()):
-        self.bias = bias
+    def __call__(self, bench, writer, stretch=1):
         return self
 
     def balance(self, name, charge_fc, guess):
@@ -228,14 +227,9 @@ class Runs(unittest.TestCase):
 
     def ladder(self, balances, outcomes, floor=2.5, report=lambda line: None):
         self.fake = FakeWarm(balances, outcomes)
-        with mock.patch.object(charge.warm, "Warm", self.fake), \
-                mock.patch.object(charge.warm, "settled_bias", return_value=(0.5,) * 7):
+        with mock.patch.object(charge.warm, "Warm", self.fake):
             steps, _ = charge.run_ladder(self.bench, 0.564, floor, limits=LIMITS, report=report)
         return steps
-
-    def test_first_held_run_starts_from_the_recorded_bias(self):
-        self.ladder({10.0: 0.55}, {10.0: (63, 0.0)})
-        self.assertEqual(self.fake.bias, (0.5,) * 7)
 
     def test_next_step_starts_from_the_offset_of_the_last_settled_point(self):
         # the first step settles 1 mV above its window's mean of 0.56 V, which lies 10 mV above its held balance

@@ -12,7 +12,6 @@ from potlock import model
 from potlock.benches import counters, delay, warm
 
 PS = 1e-12
-BIAS = (0.49, 0.53, 0.35, 0.69, 0.68, 0.59, 0.64)
 PERIOD = model.PERIOD_S
 
 
@@ -41,8 +40,7 @@ class FakeWarm:
         self.runs = 0
         self.step_s = None
 
-    def __call__(self, bench, writer, stretch=1, bias=()):
-        self.bias = bias
+    def __call__(self, bench, writer, stretch=1):
         return self
 
     def balance(self, name, charge_fc, guess):
@@ -183,7 +181,6 @@ class Run(unittest.TestCase):
     def sample(self, fake, nominal_s=230 * PS, step_s=warm.STEP_S):
         with mock.patch.object(delay.warm, "Warm", fake), \
                 mock.patch.object(delay.warm, "settled_vauto", return_value=0.564), \
-                mock.patch.object(delay.warm, "settled_bias", return_value=BIAS), \
                 mock.patch.object(delay.spice, "run", return_value=""), \
                 mock.patch.object(delay, "read_trip", return_value=0.6):
             return delay.run(self.bench, nominal_s, step_s=step_s, report=lambda line: None)
@@ -202,11 +199,6 @@ class Run(unittest.TestCase):
     def test_unlocked_sample_fails(self):
         with self.assertRaisesRegex(delay.DelayError, "not locked"):
             self.sample(FakeWarm(edges=63))
-
-    def test_first_held_run_starts_from_the_recorded_bias(self):
-        fake = FakeWarm()
-        self.sample(fake)
-        self.assertEqual(fake.bias, BIAS)
 
     def test_step_reaches_the_free_run(self):
         fake = FakeWarm()

@@ -546,13 +546,6 @@ class Command(unittest.TestCase):
     def printed(self, text):
         return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
-    def test_first_held_run_starts_from_the_recorded_bias(self):
-        status, _, err = self.run_command()
-        self.assertEqual(status, 0, err)
-        nbias = jitter.warm.settled_bias("tt")[0]
-        deck = (self.folder / "run" / "balance_held1" / "held.sp").read_text()
-        self.assertIn(f".ic v(xdut.nbias)={nbias:.6f} ", deck)
-
     def test_figures(self):
         status, out, err = self.run_command()
         self.assertEqual(status, 0, err)

@@ -158,9 +158,15 @@ class Deck(unittest.TestCase):
         for line in (".options num_threads=1", ".ic v(xdut.vauto)=0", "Cphotodiode in 0 1e-14",
                      "Cload out 0 1e-14", "Xdut in out c0 c1 c2 c3 c4 c5 vdd 0 clock_receiver",
                      "Vcode0 c0 0 1.2", "Vcode4 c4 0 1.2", "Vcode1 c1 0 0", "tran 10p 183.5n",
-                     "Xtrip trip trip vdd 0 inverter"):
+                     "Xtrip trip trip vdd 0 inverter",
+                     ".save v(shape) v(in) v(out) v(xdut.reset) v(xdut.vauto) i(vdd) v(trip)"):
             self.assertIn(line, text.splitlines())
         self.assertIn(".include " + str(lock.pulses.path(10)), text)
+
+    def test_deck_without_the_trip_inverter_saves_no_trip_node(self):
+        text = lock.deck("lock bench", VDD, 17, "header.spice", "cells.spice", trip=False)
+        self.assertIn(".save v(shape) v(in) v(out) v(xdut.reset) v(xdut.vauto) i(vdd)\n", text)
+        self.assertNotIn("v(trip)", text)
 
     def test_trip_inverter_only_where_the_netlist_has_one(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -1,12 +1,8 @@
-import json
-import tempfile
 import unittest
-from pathlib import Path
-from unittest import mock
 
 import numpy as np
 
-from potlock.benches import settled, warm
+from potlock.benches import settled
 from potlock.benches.settled import SettledError
 
 VDD = 1.2
@@ -122,58 +118,6 @@ class Settling(unittest.TestCase):
         del found["v(xdut.vauto)"]
         with self.assertRaisesRegex(SettledError, r"no v\(xdut\.vauto\)"):
             settling(found)
-
-
-class HeldBias(unittest.TestCase):
-    BIAS = (0.49, 0.53, 0.35, 0.69, 0.68, 0.59, 0.64)
-
-    def setUp(self):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        self.path = Path(folder.name) / "codes.json"
-        entry = {"code": 13, "vauto": 0.49, "run": "search",
-                 "settled": {"vauto": 0.5639, "delay_ps": 230.04, "run": "long"}}
-        self.path.write_text(json.dumps({"about": "codes", "corners": {"tt": entry}}))
-
-    def record(self, locked=True):
-        calls = []
-
-        def held_once(runs, name, charge_fc, vauto, bias):
-            calls.append((charge_fc, vauto, bias))
-            return warm.Point(vauto, 1e-8, 230e-12 if locked else None, self.BIAS)
-
-        bench = mock.Mock(code=13)
-        with mock.patch.object(settled.lock, "at_corner", return_value=bench), \
-                mock.patch.object(settled.warm.Warm, "held_once", held_once):
-            found = settled.held_bias("tt", "cells.spice", Path("/nonexistent"), "abc1234", self.path)
-        return found, calls
-
-    def test_held_run_below_the_settled_vauto_by_the_bracket(self):
-        (corner, record), calls = self.record()
-        self.assertEqual(corner, "tt")
-        self.assertEqual(calls, [(10, 0.5639 - warm.BRACKET_V, ())])
-        self.assertEqual(record["vauto"], 0.5489)
-        self.assertEqual(list(record["nodes"]), list(warm.BIAS_NODES))
-        self.assertEqual(tuple(record["nodes"].values()), self.BIAS)
-        self.assertIn("--held-bias at commit abc1234", record["run"])
-        self.assertIn("periods 60 to 70", record["run"])
-
-    def test_unlocked_held_run_fails(self):
-        with self.assertRaisesRegex(SettledError, "does not lock"):
-            self.record(locked=False)
-
-    def test_recorded_bias_is_read_back_in_order(self):
-        _, record = self.record()[0]
-        settled.write({"tt": record}, self.path, key="held_bias")
-        self.assertEqual(warm.settled_bias("tt", self.path), self.BIAS)
-        self.assertEqual(warm.settled_vauto("tt", self.path), 0.5639)
-
-    def test_a_new_settled_point_drops_the_held_bias(self):
-        _, record = self.record()[0]
-        settled.write({"tt": record}, self.path, key="held_bias")
-        settled.write({"tt": {"vauto": 0.57, "delay_ps": 231.0, "run": "long"}}, self.path)
-        with self.assertRaisesRegex(warm.WarmError, "no held bias for tt"):
-            warm.settled_bias("tt", self.path)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,5 @@
-import json
 import re
-import tempfile
 import unittest
-from pathlib import Path
 from unittest import mock
 
 import numpy as np
@@ -242,6 +239,7 @@ class Decks(unittest.TestCase):
             with self.subTest(bias=bool(bias), stretch=stretch):
                 self.assertIn(f"tran 10p {periods * PERIOD * 1e9:g}n\n", text)
                 self.assertIn(saved + "\n", text)
+                self.assertIn(saved.replace("wrdata held.txt", ".save") + "\n.control\n", text)
 
     def test_free_deck_stops_where_asked_and_saves_its_vectors(self):
         text = warm.free_deck("free", "h", "c", 1.2, 13, 10, 0.52, 45.5 * NS, "test")
@@ -252,6 +250,7 @@ class Decks(unittest.TestCase):
                               step_s=2 * PS)
         self.assertIn("tran 2p 45.5n\n", text)
         self.assertIn("wrdata step.txt v(shape) v(out)\n", text)
+        self.assertIn(".save v(shape) v(out)\n.control\n", text)
 
     def test_capacitance_deck_opens_the_loop(self):
         text = warm.capacitance_deck("header.spice", "cells.spice", 1.2, 13, 0.5634, "test")
@@ -320,20 +319,6 @@ class Held(unittest.TestCase):
         self.assertIsNone(found.delay_s)
         self.assertEqual(runs.bias, ())
 
-    def test_recorded_bias_starts_the_first_run(self):
-        runs, calls = self.runs([True])
-        runs.bias = BIAS
-        first = runs.held("step_held1", 10, 0.55)
-        self.assertEqual(calls, [("step_held1", BIAS)])
-        self.assertEqual(runs.bias, first.bias)
-
-    def test_unlocked_first_run_from_the_recorded_bias_waits_long(self):
-        runs, calls = self.runs([False, True])
-        runs.bias = BIAS
-        found = runs.held("step_held1", 10, 0.55)
-        self.assertEqual(calls, [("step_held1", BIAS), ("step_held1_longer", ())])
-        self.assertEqual(runs.bias, found.bias)
-
     def test_run_that_stays_unlocked_keeps_the_old_bias(self):
         runs, calls = self.runs([True, False, False])
         runs.held("step_held1", 10, 0.55)
@@ -341,57 +326,6 @@ class Held(unittest.TestCase):
         self.assertIsNone(runs.held("step_held2", 10, 0.58).delay_s)
         self.assertEqual(len(calls), 3)
         self.assertEqual(runs.bias, bias)
-
-
-class SettledBias(unittest.TestCase):
-    NODES = dict(zip(warm.BIAS_NODES, BIAS))
-
-    def codes_file(self, folder, held_bias):
-        entry = {"code": 13, "vauto": 0.49, "run": "search",
-                 "settled": {"vauto": 0.5639, "delay_ps": 230.04, "run": "long"}}
-        if held_bias is not None:
-            entry["held_bias"] = held_bias
-        path = Path(folder) / "codes.json"
-        path.write_text(json.dumps({"corners": {"tt": entry}}))
-        return path
-
-    def test_nodes_in_the_order_of_the_decks(self):
-        reordered = dict(reversed(list(self.NODES.items())))
-        with tempfile.TemporaryDirectory() as folder:
-            path = self.codes_file(folder, {"vauto": 0.5489, "nodes": reordered, "run": "held"})
-            self.assertEqual(warm.settled_bias("tt", path), BIAS)
-
-    def test_Warm_keeps_the_given_bias(self):
-        runs = warm.Warm(mock.Mock(vdd=1.2, code=13, corner="tt"), "test", bias=list(BIAS))
-        self.assertEqual(runs.bias, BIAS)
-        self.assertEqual(warm.Warm(mock.Mock(), "test").bias, ())
-
-    def test_missing_held_bias_names_the_command(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaisesRegex(warm.WarmError, "no held bias for tt; run .*settled --held-bias"):
-                warm.settled_bias("tt", self.codes_file(folder, None))
-
-    def test_missing_node_is_named(self):
-        nodes = {node: value for node, value in self.NODES.items() if node != "xdut.tail"}
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaisesRegex(warm.WarmError, "lacks xdut.tail"):
-                warm.settled_bias("tt", self.codes_file(folder, {"vauto": 0.5489, "nodes": nodes, "run": "held"}))
-
-    def test_garbled_held_bias_fails(self):
-        good = {"vauto": 0.5489, "nodes": self.NODES, "run": "held"}
-        for garbled in ([], {**good, "vauto": 0}, {**good, "vauto": "0.5489"}, {**good, "run": ""},
-                        {**good, "nodes": []}, {**good, "nodes": {}},
-                        {**good, "nodes": {**self.NODES, "xdut.tail": "0.35"}},
-                        {**good, "nodes": {**self.NODES, "xdut.tail": True}},
-                        {**good, "nodes": {**self.NODES, "xdut.tail": 5.0}}):
-            with self.subTest(held_bias=garbled), tempfile.TemporaryDirectory() as folder:
-                with self.assertRaises(warm.WarmError):
-                    warm.settled_bias("tt", self.codes_file(folder, garbled))
-
-    def test_committed_codes_hold_a_bias_for_every_corner(self):
-        for corner in warm.codes.load():
-            with self.subTest(corner=corner):
-                self.assertEqual(len(warm.settled_bias(corner)), len(warm.BIAS_NODES))
 
 
 class SettleBound(unittest.TestCase):

@@ -104,7 +104,7 @@ def run_ladder(bench, settled, floor_fc=FLOOR_FC, stretch=1, limits=None, report
     charge is then taken from the steps above it.
     """
     limits = limits or lock_limits()
-    runs = warm.Warm(bench, COMMAND, stretch, warm.settled_bias(bench.corner))
+    runs = warm.Warm(bench, COMMAND, stretch)
     steps, balances, charges = [], [], []
     offset = 0.0
     for index, charge in enumerate(ladder(floor_fc)):

@@ -125,7 +125,7 @@ def judge(result, settle):
 
 def run(bench, nominal_s, stretch=1, step_s=warm.STEP_S, report=print):
     """One sample: its own balance, a settled free run counted over 64 periods, and INV1's trip point."""
-    runs = warm.Warm(bench, COMMAND, stretch, warm.settled_bias(bench.corner))
+    runs = warm.Warm(bench, COMMAND, stretch)
     found = runs.balance("balance", CHARGE_FC, warm.settled_vauto(bench.corner))
     trace, span, result, settle, preset = runs.settled_free("count", "delay bench", CHARGE_FC, found,
                                                             stop_s(stretch), count_start(stretch), WINDOW_PERIODS,

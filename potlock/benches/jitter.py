@@ -556,7 +556,7 @@ class Jitter:
         self.finer = finer
         self.step_s = step_s
         self.report = report
-        self.warm = warm.Warm(bench, COMMAND, bias=warm.settled_bias(bench.corner))
+        self.warm = warm.Warm(bench, COMMAND)
         self.noise_step = None
         self.seconds = {}
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import codes, model, spice
-from . import counters, lock, warm
+from . import counters, lock
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 FOLDER = ROOT / "build" / "settled"
@@ -177,26 +177,6 @@ def run(corner, netlist, folder, revision):
     return corner, record
 
 
-def held_bias(corner, netlist, folder, revision, path=codes.CODES):
-    """The bias nodes' means of a held run from the DC operating point at the settled vauto less the
-    bracket, where a warm bench's first held run lies, which that run then starts from."""
-    try:
-        vauto = warm.settled_vauto(corner, path) - warm.BRACKET_V
-        bench = lock.at_corner(corner, folder, netlist)
-        point = warm.Warm(bench, COMMAND).held_once("held", lock.CHARGE_FC, vauto, ())
-    except (lock.BenchError, warm.WarmError) as error:
-        raise SettledError(str(error)) from None
-    if point.delay_s is None:
-        raise SettledError(f"{corner}: the ring does not lock in the held run at {vauto:.4f} V")
-    record = {"vauto": round(vauto, 4),
-              "nodes": {node: round(value, 6) for node, value in zip(warm.BIAS_NODES, point.bias)},
-              "run": (f"{COMMAND} --held-bias at commit {revision} on the extracted netlist, vauto held at "
-                      f"{vauto:.4f} V under {lock.CHARGE_FC:g} fC pulses at code {bench.code} from the DC operating "
-                      f"point, means over periods {warm.FIRST_SETTLE_PERIODS} to "
-                      f"{warm.FIRST_SETTLE_PERIODS + warm.HELD_PERIODS}")}
-    return corner, record
-
-
 def revision():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -204,8 +184,7 @@ def revision():
     return result.stdout.strip()
 
 
-def write(records, path=codes.CODES, key="settled"):
-    """Each corner's record under key; a new settled point drops the held bias taken at the old one."""
+def write(records, path=codes.CODES):
     data = json.loads(Path(path).read_text())
     data["about"] = ("Committed DAC code of each corner, which every bench uses, with the vauto averaged over the "
                      "lock window of the lock search that chose it. Written by python -m potlock search from "
@@ -215,9 +194,7 @@ def write(records, path=codes.CODES, key="settled"):
     for corner, record in records.items():
         if corner not in data["corners"]:
             raise SettledError(f"{path} has no corner {corner}")
-        data["corners"][corner][key] = record
-        if key == "settled":
-            data["corners"][corner].pop("held_bias", None)
+        data["corners"][corner]["settled"] = record
     Path(path).write_text(json.dumps(data, indent=2) + "\n")
 
 
@@ -228,25 +205,17 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", help="corners to run (default: all)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--folder", default=str(FOLDER))
-    parser.add_argument("--held-bias", action="store_true",
-                        help="record the bias of a held run at each settled vauto instead, in a short run")
     arguments = parser.parse_args(argv)
-    measure_corner = held_bias if arguments.held_bias else run
     try:
         names = arguments.corners or list(spice.corners())
         commit = revision()
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            records = dict(pool.map(lambda name: measure_corner(name, arguments.netlist,
-                                                                Path(arguments.folder) / name, commit), names))
-        write(records, key="held_bias" if arguments.held_bias else "settled")
+            records = dict(pool.map(lambda name: run(name, arguments.netlist, Path(arguments.folder) / name, commit),
+                                    names))
+        write(records)
     except (SettledError, spice.SpiceError, codes.CodesError, counters.MeasureError) as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
-    if arguments.held_bias:
-        for corner, record in records.items():
-            nodes = ", ".join(f"{node} {value:.4f} V" for node, value in record["nodes"].items())
-            print(f"{corner:9s} held at {record['vauto']:.4f} V: {nodes}")
-        return 0
     for corner, record in records.items():
         print(f"{corner:9s} vauto {record['vauto']:.4f} V ({record['vauto_left_mv']:+.3f} mV to come), "
               f"delay {record['delay_ps']:.2f} ps ({record['delay_left_ps']:+.3f} ps to come), "

@@ -13,10 +13,9 @@ STEP_S = 10e-12
 # A held stretch: the ring locks within four periods, but once the units and the pump switch, the
 # mean of nbias falls by about 14 mV (design review T5) and the mean of the DAC's tail rises by
 # about 130 mV from its operating point, with time constants of 6 ns to 8 ns, and the pump's
-# current follows them. A held run from the DC operating point waits 60 periods for that. A bench's
-# first held run starts every node that sets the cycle with .ic where design/codes.json records
-# the corner's held bias, and every later run where the run before measured them, so that each
-# can measure after 16 periods (doc/budget.rst, "Run lengths").
+# current follows them. The first held run of a bench waits for that and measures the mean of every
+# node that sets the cycle; every later run starts them there with .ic, which leaves a tenth of
+# the drift, so that it can measure sooner.
 HELD_SETTLE_PERIODS = 16
 FIRST_SETTLE_PERIODS = 60
 HELD_PERIODS = 10
@@ -94,20 +93,6 @@ def settled_point(corner, path=codes.CODES):
 def settled_vauto(corner, path=codes.CODES):
     """Where a warm bench starts its search for the balance."""
     return settled_point(corner, path)["vauto"]
-
-
-def settled_bias(corner, path=codes.CODES):
-    """Where the first held run of a warm bench starts its bias nodes, in the order of BIAS_NODES."""
-    try:
-        entry = codes.held_bias(path).get(corner)
-    except codes.CodesError as error:
-        raise WarmError(str(error)) from None
-    if entry is None:
-        raise WarmError(f"{path} has no held bias for {corner}; run python -m potlock.benches.settled --held-bias")
-    missing = [node for node in BIAS_NODES if node not in entry["nodes"]]
-    if missing:
-        raise WarmError(f"{path}: the held bias of {corner} lacks {', '.join(missing)}")
-    return tuple(float(entry["nodes"][node]) for node in BIAS_NODES)
 
 
 # decks
@@ -338,12 +323,12 @@ def settle(time, vauto, span, found):
 class Warm:
     """Held and free runs of one corner's bench, each in its own folder under the bench's."""
 
-    def __init__(self, bench, writer, stretch=1, bias=()):
+    def __init__(self, bench, writer, stretch=1):
         self.bench = bench
         self.writer = writer
         self.stretch = stretch
         self.runs = 0
-        self.bias = tuple(bias)
+        self.bias = ()
 
     def held(self, name, charge_fc, vauto):
         """One held run; where the ring has not locked by its window, one more that waits as long as the first."""
