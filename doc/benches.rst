@@ -258,10 +258,11 @@ the mean of the DAC's ``tail`` rises by about 130 mV from its operating
 point, with time constants of 6 ns to 8 ns, and the pump's current follows
 them. Held runs of 8 ns at ff and 1.26 V put the balance 3 mV to 8 mV away
 from the free loop's, and a free run released after 3 ns saw ``vauto`` dip by
-6 mV. So the first held run of a bench waits 30 ns and records the mean of
+6 mV. So the first held run of a bench waits 25 ns and records the mean of
 ``nbias``, ``pbias``, ``tail``, ``in``, ``n1``, ``reset`` and ``out_b``, and
 every later run starts those nodes there with ``.ic``, which leaves about a
-tenth of the drift.
+tenth of the drift. The 25 ns come from the first held runs of a whole
+sign-off run ("Run time", section "Run lengths").
 
 Charge bench
 ------------

@@ -233,7 +233,7 @@ class Decks(unittest.TestCase):
     def test_held_deck_stops_after_its_window_and_saves_its_vectors(self):
         saved = ("wrdata held.txt v(shape) v(out) i(vhold) v(xdut.nbias) v(xdut.pbias) v(xdut.tail) v(in) "
                  "v(xdut.n1) v(xdut.reset) v(xdut.out_b)")
-        cases = {((), 1): 60 + 10 + 1, (BIAS, 1): 16 + 10 + 1, ((), 2): 120 + 10 + 1, (BIAS, 2): 32 + 10 + 1}
+        cases = {((), 1): 50 + 10 + 1, (BIAS, 1): 16 + 10 + 1, ((), 2): 100 + 10 + 1, (BIAS, 2): 32 + 10 + 1}
         for (bias, stretch), periods in cases.items():
             text = warm.held_deck("h", "c", 1.2, 13, 10, 0.5634, "test", stretch, bias)
             with self.subTest(bias=bool(bias), stretch=stretch):

@@ -15,9 +15,11 @@ STEP_S = 10e-12
 # about 130 mV from its operating point, with time constants of 6 ns to 8 ns, and the pump's
 # current follows them. The first held run of a bench waits for that and measures the mean of every
 # node that sets the cycle; every later run starts them there with .ic, which leaves a tenth of
-# the drift, so that it can measure sooner.
+# the drift, so that it can measure sooner. Over the 51 first held runs of a sign-off run, the
+# balance that a window after 50 periods gives lies at most 0.40 mV, or 0.042 ps of delay, from the
+# one after 60 periods (doc/budget.rst, "Run lengths").
 HELD_SETTLE_PERIODS = 16
-FIRST_SETTLE_PERIODS = 60
+FIRST_SETTLE_PERIODS = 50
 HELD_PERIODS = 10
 BIAS_NODES = ("xdut.nbias", "xdut.pbias", "xdut.tail", "in", "xdut.n1", "xdut.reset", "xdut.out_b")
 
