@@ -68,10 +68,11 @@ signoff: build
 	$(PYTHON) -m potlock.accuracy --part benches --results $(SPEC) --folder build/accuracy_benches
 	$(PYTHON) -m potlock optical --responsivity $(RESPONSIVITY) --folder $(SPEC)/charge
 
-# The unit tests and the checks share two cores, the longest first, each target's output kept together.
-# The unit tests' own time is the machine's yardstick (doc/budget.rst).
+# The unit tests run alone, since their own time is the machine's yardstick ("Run time"), and then the
+# checks two at a time, the longest first, each target's output kept together.
 test: build
-	$(MAKE) -j2 --output-sync=target unit jitter-hand-check accuracy pump-check guard-ring-check antenna \
+	$(MAKE) unit
+	$(MAKE) -j2 --output-sync=target jitter-hand-check accuracy pump-check guard-ring-check antenna \
 		accuracy-extracted band-check wiring-check settling-check
 
 .PHONY: unit

@@ -78,7 +78,7 @@ def earlier(name, netlist, folder):
     accuracy-extracted left in folder, or None where it left none with the same deck and cells.
 
     Its deck carries an idle inverter for the trip point, which leaves the ring's edges the same to the
-    last printed digit (doc/budget.rst, "Work done twice").
+    last printed digit ("Run time", section "Work done twice").
     """
     code, vauto = setting(name)
     step_ps = accuracy.EXTRACTED_DARK_STEP_PS

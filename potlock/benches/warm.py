@@ -17,7 +17,7 @@ STEP_S = 10e-12
 # node that sets the cycle; every later run starts them there with .ic, which leaves a tenth of
 # the drift, so that it can measure sooner. Over the 51 first held runs of a sign-off run, the
 # balance that a window after 50 periods gives lies at most 0.40 mV, or 0.042 ps of delay, from the
-# one after 60 periods (doc/budget.rst, "Run lengths").
+# one after 60 periods ("Run time", section "Run lengths").
 HELD_SETTLE_PERIODS = 16
 FIRST_SETTLE_PERIODS = 50
 HELD_PERIODS = 10
