@@ -233,10 +233,11 @@ class Decks(unittest.TestCase):
     def test_held_deck_stops_after_its_window_and_saves_its_vectors(self):
         saved = ("wrdata held.txt v(shape) v(out) i(vhold) v(xdut.nbias) v(xdut.pbias) v(xdut.tail) v(in) "
                  "v(xdut.n1) v(xdut.reset) v(xdut.out_b)")
-        cases = {((), 1): 50 + 10 + 1, (BIAS, 1): 16 + 10 + 1, ((), 2): 100 + 10 + 1, (BIAS, 2): 32 + 10 + 1}
-        for (bias, stretch), periods in cases.items():
-            text = warm.held_deck("h", "c", 1.2, 13, 10, 0.5634, "test", stretch, bias)
-            with self.subTest(bias=bool(bias), stretch=stretch):
+        cases = {((), 1, False): 50 + 10 + 1, (BIAS, 1, False): 16 + 10 + 1, ((), 2, False): 100 + 10 + 1,
+                 (BIAS, 2, False): 32 + 10 + 1, ((), 1, True): 60 + 10 + 1, ((), 2, True): 120 + 10 + 1}
+        for (bias, stretch, again), periods in cases.items():
+            text = warm.held_deck("h", "c", 1.2, 13, 10, 0.5634, "test", stretch, bias, again)
+            with self.subTest(bias=bool(bias), stretch=stretch, again=again):
                 self.assertIn(f"tran 10p {periods * PERIOD * 1e9:g}n\n", text)
                 self.assertIn(saved + "\n", text)
                 self.assertIn(saved.replace("wrdata held.txt", ".save") + "\n.control\n", text)
@@ -286,9 +287,11 @@ class Held(unittest.TestCase):
     def runs(self, outcomes):
         runs = warm.Warm(mock.Mock(vdd=1.2, code=13, corner="tt"), "test")
         calls = []
+        self.again = []
 
-        def held_once(name, charge_fc, vauto, bias):
+        def held_once(name, charge_fc, vauto, bias, again=False):
             calls.append((name, bias))
+            self.again.append(again)
             locked = outcomes[len(calls) - 1]
             return warm.Point(vauto, 1e-7, 230 * PS if locked else None, (0.5 + len(calls) / 100,) * 7)
 
@@ -309,6 +312,7 @@ class Held(unittest.TestCase):
         bias = runs.bias
         found = runs.held("step_held2", 10, 0.58)
         self.assertEqual(calls[1:], [("step_held2", bias), ("step_held2_longer", ())])
+        self.assertEqual(self.again, [False, False, True])
         self.assertEqual(found.delay_s, 230 * PS)
         self.assertEqual(runs.bias, found.bias)
 

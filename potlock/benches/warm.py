@@ -17,9 +17,12 @@ STEP_S = 10e-12
 # node that sets the cycle; every later run starts them there with .ic, which leaves a tenth of
 # the drift, so that it can measure sooner. Over the 51 first held runs of a sign-off run, the
 # balance that a window after 50 periods gives lies at most 0.40 mV, or 0.042 ps of delay, from the
-# one after 60 periods ("Run time", section "Run lengths").
+# one after 60 periods ("Run time", section "Run lengths"). A later run whose ring has not locked is
+# run again from the DC operating point for 60 periods, since at 2.5 fC and tt the ring took longer
+# than 50 periods to lock there.
 HELD_SETTLE_PERIODS = 16
 FIRST_SETTLE_PERIODS = 50
+AGAIN_SETTLE_PERIODS = 60
 HELD_PERIODS = 10
 BIAS_NODES = ("xdut.nbias", "xdut.pbias", "xdut.tail", "in", "xdut.n1", "xdut.reset", "xdut.out_b")
 
@@ -119,8 +122,10 @@ def bias_start(bias):
     return [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in zip(BIAS_NODES, bias))]
 
 
-def held_settle_periods(bias, stretch=1):
-    return (HELD_SETTLE_PERIODS if bias else FIRST_SETTLE_PERIODS) * stretch
+def held_settle_periods(bias, stretch=1, again=False):
+    if bias:
+        return HELD_SETTLE_PERIODS * stretch
+    return (AGAIN_SETTLE_PERIODS if again else FIRST_SETTLE_PERIODS) * stretch
 
 
 def capacitance_deck(header, netlist, vdd, code, vauto, writer):
@@ -142,9 +147,9 @@ def capacitance_deck(header, netlist, vdd, code, vauto, writer):
                       ""])
 
 
-def held_deck(header, netlist, vdd, code, charge_fc, vauto, writer, stretch=1, bias=()):
+def held_deck(header, netlist, vdd, code, charge_fc, vauto, writer, stretch=1, bias=(), again=False):
     """The receiver under the pulses with vauto held by a source."""
-    stop_s = (held_settle_periods(bias, stretch) + HELD_PERIODS + 1) * model.PERIOD_S
+    stop_s = (held_settle_periods(bias, stretch, again) + HELD_PERIODS + 1) * model.PERIOD_S
     return "\n".join([f"* vauto held at {vauto:.4f} V under {charge_fc:g} fC pulses, written by {writer}",
                       *circuit(header, netlist, vdd, code, charge_fc),
                       f"Vhold xdut.vauto 0 {vauto:.6f}",
@@ -333,22 +338,22 @@ class Warm:
         self.bias = ()
 
     def held(self, name, charge_fc, vauto):
-        """One held run; where the ring has not locked by its window, one more that waits as long as the first."""
+        """One held run; where the ring has not locked by its window, one more from the DC operating point."""
         found = self.held_once(name, charge_fc, vauto, self.bias)
         if found.delay_s is None and self.bias:
-            found = self.held_once(f"{name}_longer", charge_fc, vauto, ())
+            found = self.held_once(f"{name}_longer", charge_fc, vauto, (), again=True)
         if found.delay_s is not None:
             self.bias = found.bias
         return found
 
-    def held_once(self, name, charge_fc, vauto, bias):
+    def held_once(self, name, charge_fc, vauto, bias, again=False):
         folder = self.bench.folder / name
         text = held_deck(self.bench.header_path(folder), self.bench.netlist, self.bench.vdd, self.bench.code,
-                         charge_fc, vauto, self.writer, self.stretch, bias)
+                         charge_fc, vauto, self.writer, self.stretch, bias, again)
         spice.run(folder, "held", text, dict(self.bench.files))
         self.runs += 1
         trace = counters.read_trace(folder / HELD_TRACE, HELD_NAMES)
-        return held_point(trace, vauto, self.bench.vdd, held_settle_periods(bias, self.stretch))
+        return held_point(trace, vauto, self.bench.vdd, held_settle_periods(bias, self.stretch, again))
 
     def vauto_capacitance(self, name, vauto):
         folder = self.bench.folder / name
