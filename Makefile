@@ -54,7 +54,7 @@ SPEC := build/signoff/clock_receiver/spec
 # to 0.2 ps (design review R4), the delay samples' offset and sigma with the nominal held to its record
 # (design review U2), the first delay sample against a 2 ps step and a longer settle, the model's delay
 # sigma against the samples and the mismatch study, the model against the charge and jitter benches, and
-# the least charge as optical power
+# the least charge as optical power. The delay check and the model's sigma share the two cores.
 signoff: build
 	signoff run signoff/clock_receiver.toml
 	$(PYTHON) -m potlock.benches.held in_peak $(SPEC)/lock
@@ -63,10 +63,19 @@ signoff: build
 	$(PYTHON) -m potlock.benches.held code $(SPEC)/jitter
 	$(PYTHON) -m potlock.benches.held jitter_floor $(SPEC)/jitter
 	$(PYTHON) -m potlock.benches.spread $(SPEC)/delay
-	$(PYTHON) -m potlock.benches.delay_check $(SPEC)/delay/tt_sample_1
-	$(PYTHON) -m potlock spread --results $(SPEC)/delay
+	$(MAKE) -j2 --output-sync=target delay-check model-spread
 	$(PYTHON) -m potlock.accuracy --part benches --results $(SPEC) --folder build/accuracy_benches
 	$(PYTHON) -m potlock optical --responsivity $(RESPONSIVITY) --folder $(SPEC)/charge
+
+# the first delay sample of the last sign-off run against a 2 ps step and every settle four times longer
+.PHONY: delay-check
+delay-check:
+	$(PYTHON) -m potlock.benches.delay_check $(SPEC)/delay/tt_sample_1
+
+# the model's delay sigma against the last sign-off run's samples and the mismatch study
+.PHONY: model-spread
+model-spread:
+	$(PYTHON) -m potlock spread --results $(SPEC)/delay
 
 # The unit tests run alone, since their own time is the machine's yardstick ("Run time"), and then the
 # checks two at a time, the longest first, each target's output kept together.

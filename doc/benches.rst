@@ -262,7 +262,9 @@ from the free loop's, and a free run released after 3 ns saw ``vauto`` dip by
 ``nbias``, ``pbias``, ``tail``, ``in``, ``n1``, ``reset`` and ``out_b``, and
 every later run starts those nodes there with ``.ic``, which leaves about a
 tenth of the drift. The 25 ns come from the first held runs of a whole
-sign-off run ("Run time", section "Run lengths").
+sign-off run ("Run time", section "Run lengths"). A later held run whose
+ring has not locked is run again from the DC operating point for 30 ns,
+since at tt and 2.5 fC the ring took longer than 25 ns to lock there.
 
 Charge bench
 ------------
