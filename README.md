@@ -30,7 +30,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic 
 
 | command | what it does |
 |---|---|
-| `make` | builds every netlist into `build/spice/` and every GDS into `build/gds/`, runs `signoff run signoff/clock_receiver.toml`, then holds the lock bench's peak of `in` to 1.5 V and every bench's code to the committed one, prints the delay samples' offset and sigma with the nominal held to its record, checks the first sample against a finer and a longer run, compares the model's delay sigma with the samples and the mismatch study (`python -m potlock spread`), compares the model's least charge and jitter with the benches (`python -m potlock.accuracy --part benches`) and prints the least charge as optical power at 0.5 A/W |
+| `make` | builds every netlist into `build/spice/` and every GDS into `build/gds/`, runs `signoff run signoff/clock_receiver.toml`, then holds the lock bench's peak of `in` to 1.5 V and every bench's code to the committed one, prints the delay samples' offset and sigma with the nominal held to its record, checks the first sample against a finer and a longer run (`make delay-check`), compares the model's delay sigma with the samples and the mismatch study (`make model-spread`), compares the model's least charge and jitter with the benches (`python -m potlock.accuracy --part benches`) and prints the least charge as optical power at 0.5 A/W |
 | `make test` | builds the same views, runs the unit tests (`make unit`), then two at a time the jitter bench against a hand calculation at tt (`make jitter-hand-check`), the model's comparison with ngspice (`make accuracy`), the charge pump's checks (`make pump-check`), the guard-ring check (`make guard-ring-check`), the kit's antenna rules on the macro (`make antenna`), the model against the extracted macro (`make accuracy-extracted`), the free-running band at every corner at the settled `vauto` from the extracted comparison's runs (`make band-check`), the wiring view against a fresh extraction (`make wiring-check`) and the model's settling against the long cold starts (`make settling-check`) |
 
 `bash .ci/run` is the CI job. It installs what is missing, runs both commands from a clean build with every recipe line's wall and CPU time printed, prints `signoff/pending` and fails when sign-off says FAIL or ERROR. The document "Run time" gives where its time goes.
