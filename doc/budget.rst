@@ -167,14 +167,14 @@ folder.
      - CPU after
      - wall after
    * - DRC, ten cells
-     - 
+     - not recorded
      - 98 s
-     - 
+     - not recorded
      - 100 s
    * - LVS and parasitic extraction, ten cells
-     - 
+     - not recorded
      - 6 s and 6 s
-     - 
+     - not recorded
      - 6 s and 6 s
    * - lock bench, five corners
      - 365 s
@@ -197,44 +197,44 @@ folder.
      - 1943 s
      - 1953 s
    * - spec check, the benches above
-     - 
+     - not recorded
      - 2230 s
-     - 
+     - not recorded
      - 2172 s
    * - fault ``precharge_quarter_width``
-     - 
+     - not recorded
      - 568 s
-     - 
+     - not recorded
      - 422 s
    * - fault ``slope_sign_flip``
-     - 
+     - not recorded
      - 282 s
-     - 
+     - not recorded
      - 8 s
    * - fault ``reset_spacing_cut``
-     - 
+     - not recorded
      - 88 s
-     - 
+     - not recorded
      - 42 s
    * - fault ``in_reset_short``
-     - 
+     - not recorded
      - 24 s
-     - 
+     - not recorded
      - 15 s
    * - fault ``dac_msb_gate_open``
-     - 
+     - not recorded
      - 17 s
-     - 
+     - not recorded
      - 15 s
    * - fault ``guard_ring_removed``
-     - 
+     - not recorded
      - 15 s
-     - 
+     - not recorded
      - 7 s
    * - faults check
-     - 
+     - not recorded
      - 701 s
-     - 
+     - not recorded
      - 423 s
    * - whole ``signoff run``
      - 5752 s
@@ -274,8 +274,8 @@ threads, beside the model's delay sigma:
      - 98 s
      - 158 s
    * - the two above side by side
-     - 
-     - 
+     - not recorded
+     - not recorded
      - 316 s
      - 159 s
    * - ``accuracy --part benches`` and ``optical``

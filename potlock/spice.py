@@ -70,8 +70,8 @@ def cpu_seconds():
 
 
 def save_line(names):
-    """Keep only the traced vectors, names after the scale, which leaves the trace the same and makes a
-    transient run about 6 % faster."""
+    """Keep only the traced vectors, names after the scale. On one held run this left the trace the same
+    byte for byte and took 6 % off its time."""
     return ".save " + " ".join(names[1:])
 
 
