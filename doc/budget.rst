@@ -297,8 +297,8 @@ corner. Two of them are now made once.
   command now takes ``--reuse build/accuracy`` and reads a run from there
   wherever its deck and cells are the same to the letter and its output
   holds no error line. Any other run is simulated as before. The fault is
-  still caught, and its two commands take seconds instead of about four
-  minutes each.
+  still caught, and the fault took 8 s against 282 s in the pair of runs
+  of section "The whole run before and after".
 * ``make band-check`` ran the dark ring at every corner's committed code and
   settled ``vauto``, which ``make accuracy-extracted`` also runs as the
   middle point of its period sweep. The two decks differ only by an idle
@@ -308,18 +308,21 @@ corner. Two of them are now made once.
   each corner and takes that run where deck and cells are the same, so
   ``make band-check`` runs after ``make accuracy-extracted``.
 * ``make jitter-hand-check`` finds the balance and runs the static case at
-  tt, as the sign-off run's jitter bench at tt does again. These are about
-  25 s of CPU, and the hand check runs in ``make test``, before any sign-off
+  tt, as the sign-off run's jitter bench at tt does again. These took 17 s
+  and 8 s in the CI run of commit 63c4486, and the hand check runs in ``make test``, before any sign-off
   run exists, so we left it as it is.
 
 The delay check after the sign-off run repeats the held runs of the first
 delay sample for its 2 ps run, since they are held runs at 10 ps with the
-sample's own mismatch. That is about 20 s of CPU, and we left it too.
+sample's own mismatch. They took about 20 s in the CI run of commit
+63c4486, and we left them too.
 
 Every held and free run of the warm benches and every lock bench run now
-saves only the vectors that it writes out (``.save``). On one held run of
-35.5 ns at tt this took the run from 14.36 s to 13.53 s on a core of its
-own, and the trace was the same byte for byte. In the pair of runs the lock
+saves only the vectors that it writes out (``.save``). We ran the first
+held run of delay sample 1 from the CI run of commit 63c4486 (35.5 ns at
+tt) again with ngspice, each on a core of its own, with and without the
+line. It took 13.53 s against 14.36 s, and the trace was the same byte for
+byte. In the pair of runs the lock
 bench's CPU time did not fall (365 s before, 373 s after), so there the
 saving lies within the scatter.
 
