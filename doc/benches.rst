@@ -13,12 +13,13 @@ Lock bench
 
 ``python -m potlock.benches.lock`` is a command bench of signoff on
 ``clock_receiver``, run once for each corner on the extracted netlist. It
-starts cold, with ``vauto`` at 0 V, and runs for 150 ns and 67 periods with a
-10 ps step. The step was checked once with ``python -m potlock.benches.lock
---corner tt --step-ps 2`` on the schematic of commit 15a963f at the sizing's
-code 17. Against the 10 ps run it gave the same counts, every pulse-to-edge
-delay within 0.4 ps, a spread of 2.19 ps against 2.24 ps and the same supply
-current, in four times the run time.
+starts from the DC operating point with the supply already up and ``vauto`` at
+0 V, and runs for 150 ns and 67 periods with a 10 ps step. The step was
+checked once with ``python -m potlock.benches.lock --corner tt --step-ps 2``
+on the schematic of commit 15a963f at the sizing's code 17. Against the 10 ps
+run it gave the same counts, every pulse-to-edge delay within 0.4 ps, a spread
+of 2.19 ps against 2.24 ps and the same supply current, in four times the run
+time.
 
 The counters (``potlock/benches/counters.py``) count the input pulses and
 the rising edges of ``out`` over one window of exactly 64 periods, opening
@@ -104,10 +105,12 @@ figures):
 The rows lock_2ghz, lock_phase and supply_current pass at every corner, and
 the duty stays inside the stretch row's 45 % to 55 %. Two figures miss.
 
-* The peak of ``in`` at cold start lies between 1.58 V and 1.72 V, above the
-  1.5 V that our own check holds it to (``python -m potlock.benches.held
+* The peak of ``in`` lies between 1.58 V and 1.72 V from this start, above
+  the 1.5 V that our own check holds it to (``python -m potlock.benches.held
   in_peak``). While ``vauto`` is near 0 V the precharge runs at full strength
-  and nothing discharges ``in`` (design review T2).
+  and nothing discharges ``in`` (design review T2). When light is present
+  while the supply comes up, or returns after a dropout, the peak is higher,
+  because nothing discharges ``in`` until the bias is up.
 * ``in`` should lie at least 60 mV below Vm when the pulse arrives. It does at
   ss and 1.14 V, but at ff and 1.26 V the margin is 19 mV, and at tt, ss and
   1.26 V and ff and 1.14 V ``in`` is already above Vm. There the ring crosses

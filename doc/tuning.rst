@@ -39,9 +39,10 @@ directly, and the duty loop moves ``vauto`` until the precharge carries that
 current less the charge term. The code therefore sets both locked currents.
 The R9 fault, a duty loop on the DAC alone cancelling the code, cannot arise,
 because the loop now acts only on the precharge. The reset branch also
-carries its mirrored current from the first cycle, so ``in`` is never left
-without a discharge path at cold start, which is what pumped it above 2 V in
-the first-numbers receiver.
+carries its mirrored current from the first cycle, so ``in`` has a discharge
+path from the first cycle once the bias is up. While the supply and the bias
+come up under light, it has none, and the pulses still pump it above the
+supply.
 
 .. list-table::
    :header-rows: 1
